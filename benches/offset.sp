@@ -1,0 +1,130 @@
+THUMP offset: zero-charge threshold over the trim codes, and the search's rule on them
+.param supply_start=1 ramp=1n rst_level=1 settle_level=1 cdet=13p cal_ac=0 qinj_fc=1 tinj=200n vth=0
++ bias_code=26 trim_code=8 half=0
+.include fixture.inc
+.include stimulus.inc
+.include static_pins.inc
+
+* DC shift of the shaper output, for the trip point at a 1 fC threshold
+i_shift shn shp dc 0
+
+* Trim bits and HALF are set with alter on their sources, so the circuit is never reloaded and the
+* mismatch sample stays the same. A trip point is found by a coarse sweep over +-200 mV in 2 mV steps and
+* a fine one in 0.1 mV steps around it (finer steps through the discriminator's edge upset the DC solution).
+.control
+save v(shp) v(shn) v(hit) i(v_cal) v(dvdd)
+op
+let hit_level = v(dvdd) / 2
+set hit_level = $&hit_level
+let logic_high = v(dvdd)
+set logic_high = $&logic_high
+
+* gain at 1 fC; a DC sweep that follows a transient in the same run does not find the same trip
+* point, so the circuit is reloaded after it (the mismatch sample stays)
+tran 0.1n 500n
+let vd = v(shp) - v(shn)
+meas tran baseline find vd at=199n
+meas tran peak max vd from=200n to=350n
+meas tran q_cal integ i(v_cal) from=195n to=400n
+let gain_mv_fc = (peak - baseline) * 1000 / (-q_cal * 1e15)
+set gain = $&gain_mv_fc
+print gain_mv_fc
+reset
+op
+
+* untrimmed: code 1000 with HALF low, the state the search starts from
+dc v_thp 0.8 1.2 2m
+meas dc coarse when v(hit)=$hit_level fall=1
+let low = coarse - 2m
+let high = coarse + 2m
+dc v_thp $&low $&high 0.1m
+meas dc trip_8 when v(hit)=$hit_level fall=1
+set trip_8 = $&trip_8
+
+* step size from codes 0000 and 1111
+alter v_trim3 dc = 0
+dc v_thp 0.8 1.2 2m
+meas dc coarse when v(hit)=$hit_level fall=1
+let low = coarse - 2m
+let high = coarse + 2m
+dc v_thp $&low $&high 0.1m
+meas dc trip_0 when v(hit)=$hit_level fall=1
+set trip_0 = $&trip_0
+alter v_trim3 dc = $logic_high
+alter v_trim2 dc = $logic_high
+alter v_trim1 dc = $logic_high
+alter v_trim0 dc = $logic_high
+dc v_thp 0.8 1.2 2m
+meas dc coarse when v(hit)=$hit_level fall=1
+let low = coarse - 2m
+let high = coarse + 2m
+dc v_thp $&low $&high 0.1m
+meas dc trip_15 when v(hit)=$hit_level fall=1
+set trip_15 = $&trip_15
+alter v_trim3 dc = 0
+alter v_trim2 dc = 0
+alter v_trim1 dc = 0
+alter v_trim0 dc = 0
+
+* search: from the MSB, set the bit and keep it while HIT is high at zero threshold
+set code = 0
+foreach bit 3 2 1 0
+  alter v_trim$bit dc = $logic_high
+  op
+  if v(hit) lt $hit_level
+    alter v_trim$bit dc = 0
+  else
+    let weight = 2 ^ $bit
+    let code = $code + weight
+    set code = $&code
+  end
+end
+
+* final setting, HALF flipped high
+alter v_half dc = $logic_high
+dc v_thp 0.8 1.2 2m
+meas dc coarse when v(hit)=$hit_level fall=1
+let low = coarse - 2m
+let high = coarse + 2m
+dc v_thp $&low $&high 0.1m
+meas dc trip_final when v(hit)=$hit_level fall=1
+set trip_final = $&trip_final
+
+* the same with the settle switches closed, as the search saw it
+alter v_settle dc = 0
+dc v_thp 0.8 1.2 2m
+meas dc coarse when v(hit)=$hit_level fall=1
+let low = coarse - 2m
+let high = coarse + 2m
+dc v_thp $&low $&high 0.1m
+meas dc trip_settle when v(hit)=$hit_level fall=1
+set trip_settle = $&trip_settle
+alter v_settle dc = $logic_high
+
+* the same setting at a 1 fC threshold, by shifting the shaper output
+let vth_1fc = $gain / 1000
+let thp = 1.0 + vth_1fc / 2
+let thn = 1.0 - vth_1fc / 2
+alter v_thp dc = $&thp
+alter v_thn dc = $&thn
+dc i_shift 0 4u 20n
+let vd = v(shp) - v(shn)
+meas dc coarse when v(hit)=$hit_level rise=1
+let low = coarse - 40n
+let high = coarse + 40n
+dc i_shift $&low $&high 4n
+let vd = v(shp) - v(shn)
+meas dc vd_trip find vd when v(hit)=$hit_level rise=1
+set vd_trip = $&vd_trip
+
+let untrimmed_signed_fc = ($trip_8 - 1.0) * 1000 / $gain
+let untrimmed_fc = abs(untrimmed_signed_fc)
+let residual_signed_fc = ($trip_final - 1.0) * 1000 / $gain
+let residual_fc = abs(residual_signed_fc)
+let residual_1fc_fc = abs(($vd_trip * 1000 - $gain) / $gain)
+let lsb_fc = ($trip_0 - $trip_15) * 1000 / 15 / $gain
+let settle_shift_fc = ($trip_final - $trip_settle) * 1000 / $gain
+echo final_code = $code
+print untrimmed_signed_fc untrimmed_fc residual_signed_fc residual_fc residual_1fc_fc lsb_fc settle_shift_fc
+.endc
+.end

@@ -1,0 +1,47 @@
+THUMP timewalk: HIT delay for 1.25 and 10 fC at a 1 fC threshold
+.param supply_start=1 ramp=1n rst_level=1 settle_level=1 cdet=13p cal_ac=0 qinj_fc=1 tinj=200n vth=0 bias_code=26 trim_code=8 half=1
+.include fixture.inc
+.include stimulus.inc
+.include static_pins.inc
+
+.control
+save v(shp) v(shn) v(hit) i(v_cal) v(dvdd)
+op
+let hit_level = v(dvdd) / 2
+set hit_level = $&hit_level
+
+* zero-charge trip point, so the 1 fC threshold counts from the channel's own offset
+dc v_thp 0.95 1.05 0.1m
+meas dc vthp_trip when v(hit)=$hit_level fall=1
+let offset_mv = (vthp_trip - 1.0) * 1000
+set offset_mv = $&offset_mv
+
+* gain at 1 fC
+tran 0.1n 500n
+let vd = v(shp) - v(shn)
+meas tran baseline find vd at=199n
+meas tran peak max vd from=200n to=350n
+meas tran q_cal integ i(v_cal) from=195n to=400n
+let gain_mv_fc = (peak - baseline) * 1000 / (-q_cal * 1e15)
+let vth_1fc = (gain_mv_fc + $offset_mv) / 1000
+print gain_mv_fc
+echo offset_mv = $offset_mv
+
+alterparam vth = $&vth_1fc
+alterparam qinj_fc = 1.25
+reset
+tran 0.1n 500n
+meas tran t_small when v(hit)=$hit_level rise=1 from=200n
+set delay_small = $&t_small
+
+alterparam qinj_fc = 10
+reset
+tran 0.1n 500n
+meas tran t_large when v(hit)=$hit_level rise=1 from=200n
+
+let delay_small_ns = ($delay_small - 200.5n) * 1e9
+let delay_large_ns = (t_large - 200.5n) * 1e9
+let timewalk_ns = delay_small_ns - delay_large_ns
+print delay_small_ns delay_large_ns timewalk_ns
+.endc
+.end

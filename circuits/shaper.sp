@@ -1,0 +1,83 @@
+* THUMP differential CR-RC shaper, 24 ns
+
+.subckt shaper IN SHP SHN IBIAS SETTLE_N AVDD VSS
+
+* bias mirror, 5 uA PTAT in
+* W/L = 40 keeps the mirror near weak inversion, so the stage 1 tail still works at 0.1 V
+xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ad=6p as=7.2p pd=46u ps=56u
+
+* direct input, matched series resistor
+* same 130 kohm as the low-pass resistor, so both bases see the same DC resistance
+xr_series1 IN series_mid VSS rhigh w=1u l=42.4u
+xr_series2 series_mid base_direct VSS rhigh w=1u l=42.4u
+* bypass, 2 pF against the base's 50 fF keeps it out of the signal
+xc_bypass1 IN base_direct cap_cmim w=26u l=26u
+xc_bypass2 IN base_direct cap_cmim w=26u l=26u
+
+* low-passed copy, 130 kohm and 10 pF, 1.3 us
+xr_lowpass1 IN lowpass_mid VSS rhigh w=1u l=42.4u
+xr_lowpass2 lowpass_mid base_copy VSS rhigh w=1u l=42.4u
+xc_lowpass1 base_copy VSS cap_cmim w=40.8u l=40.8u
+xc_lowpass2 base_copy VSS cap_cmim w=40.8u l=40.8u
+xc_lowpass3 base_copy VSS cap_cmim w=40.8u l=40.8u
+xc_lowpass4 base_copy VSS cap_cmim w=40.8u l=40.8u
+
+* settle switches, on while SETTLE_N is low
+* both bases tied to the csa output, so the search trims everything after this point;
+* own n-wells on IN keep the gate drive near 0.9 V; W = 10 um lets the 10 pF copy follow the csa
+* within 0.1 us at start-up
+xm_settle_direct IN SETTLE_N base_direct IN sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
+xm_settle_copy IN SETTLE_N base_copy IN sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
+
+* stage 1, gain 7 at midband
+* Nx=4 at 15 uA each keeps the current density 11 times below the input transistor's, for tail headroom at fast
+xq_1a stage1_a base_direct tail1 VSS npn13G2 Nx=4
+xq_1b stage1_b base_copy tail1 VSS npn13G2 Nx=4
+* loads, 24 kohm; with Rb they set the midband gain gm (RL || Rb)
+xr_load1a AVDD stage1_a VSS rppd w=1u l=92.5u
+xr_load1b AVDD stage1_b VSS rppd w=1u l=92.5u
+* tail, 30 uA PTAT, six times the reference
+xm_tail1 tail1 IBIAS VSS VSS sg13_hv_nmos w=240u l=1u ng=24 ad=36p as=39.6p pd=264u ps=288u
+
+* pole-zero network, Rpz Cc = Rf Cf = 110 ns
+* Rpz is a copy of Rf (rhigh) and Cc a copy of Cf (five cmim units), so the zero tracks the csa pole
+xr_pz1a stage1_a pz1a_mid VSS rhigh w=1u l=74.1u
+xr_pz2a pz1a_mid base2_a VSS rhigh w=1u l=74.1u
+xc_pz1a stage1_a base2_a cap_cmim w=8.165u l=8.165u
+xc_pz2a stage1_a base2_a cap_cmim w=8.165u l=8.165u
+xc_pz3a stage1_a base2_a cap_cmim w=8.165u l=8.165u
+xc_pz4a stage1_a base2_a cap_cmim w=8.165u l=8.165u
+xc_pz5a stage1_a base2_a cap_cmim w=8.165u l=8.165u
+xr_pz1b stage1_b pz1b_mid VSS rhigh w=1u l=74.1u
+xr_pz2b pz1b_mid base2_b VSS rhigh w=1u l=74.1u
+xc_pz1b stage1_b base2_b cap_cmim w=8.165u l=8.165u
+xc_pz2b stage1_b base2_b cap_cmim w=8.165u l=8.165u
+xc_pz3b stage1_b base2_b cap_cmim w=8.165u l=8.165u
+xc_pz4b stage1_b base2_b cap_cmim w=8.165u l=8.165u
+xc_pz5b stage1_b base2_b cap_cmim w=8.165u l=8.165u
+* Rb, 2 x 26 kohm across the stage 2 inputs; Cc (Rpz || (RL + Rb)) sets the CR near 24 ns
+xr_b1 base2_a base2_mid VSS rppd w=1u l=100.4u
+xr_b2 base2_mid base2_b VSS rppd w=1u l=100.4u
+
+* stage 2, gain 15, integrating
+xq_2a SHN base2_a tail2 VSS npn13G2 Nx=2
+xq_2b SHP base2_b tail2 VSS npn13G2 Nx=2
+* loads 21 kohm with 1.05 pF, RC = 22 ns; the csa rise and stage 1 add the rest
+xr_load2a AVDD SHN VSS rppd w=1u l=81.1u
+xr_load2b AVDD SHP VSS rppd w=1u l=81.1u
+xc_load2a AVDD SHN cap_cmim w=26.46u l=26.46u
+xc_load2b AVDD SHP cap_cmim w=26.46u l=26.46u
+* tail, 40 uA PTAT
+xm_tail2 tail2 IBIAS VSS VSS sg13_hv_nmos w=320u l=1u ng=32 ad=48p as=50.4p pd=352u ps=376u
+
+* wire load estimate
+c_wire_direct base_direct VSS 5f
+c_wire_copy base_copy VSS 5f
+c_wire_1a stage1_a VSS 10f
+c_wire_1b stage1_b VSS 10f
+c_wire_2a base2_a VSS 5f
+c_wire_2b base2_b VSS 5f
+c_wire_shp SHP VSS 15f
+c_wire_shn SHN VSS 15f
+
+.ends shaper

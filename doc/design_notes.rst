@@ -1,0 +1,57 @@
+Design notes
+============
+
+Each note is a design failure met while building the channel, with its cause and the fix. Figures
+name the run that showed them.
+
+csa open-loop gain
+------------------
+The first csa collected only 86 % of a 1 fC step (1.71 mV against 1.98 mV at tt, hand run of the csa
+with a 13 pF strip). The open-loop gain between 100 kHz and 2 MHz was 350, not the 2000 that the
+input transistor's gm and the load's output resistance promise. The cause is the 400 um load PMOS:
+its gate-drain capacitance feeds the output back into its own gate, which the 1 Mohm filter leaves
+at high impedance, so at signal frequencies the load behaves like about 15 kohm. A bigger filter
+capacitor helps little (94 % with 40 pF), and a cascode does not fit the 0.43 V left at slow. We
+keep the 4 pF filter and take the lost 10 % back in the shaper's gain. The gain spread over corners
+stays inside 40 to 65 mV/fC (pulse bench, all four corners).
+
+Shaper gain and the pole-zero network
+-------------------------------------
+The first shaper gave 34 mV/fC at tt. Stage 1's load RL sits in series with Rb in the pole-zero
+network, so stage 1's midband gain is gm (RL || Rb), not gm RL, and the CR time constant is
+Cc (Rpz || (RL + Rb)). Rb was lowered to 26 kohm a side and stage 2's load raised to 21 kohm with
+1.05 pF, which gives 52 mV/fC and 24 ns at tt.
+
+Stage 1 tail at fast
+--------------------
+At fast the csa output sits at 0.87 V and stage 1's tail keeps only 78 mV (pulse bench,
+tail_vds_mv). The tail is a W/L = 240 HV NMOS near weak inversion, but it still delivers about 15 %
+less than its mirror ratio there, so stage 1's gain drops at fast. The gain at fast is still
+55 mV/fC because beta and the passives move the other way.
+
+Threshold amplifier headroom
+----------------------------
+The first thresh_amp carried each pair's tail current through its emitter resistors. With the
+shaper output near 1.0 V at cold, the tails kept 0.1 V and the pair's gm fell by 34 % at 100 mV.
+Each emitter now has its own 10 uA source and the two Re sit between the emitters, so they drop no
+DC. The gm is within 4 % up to 100 mV at cold.
+
+Start-up of the low-passed copy
+-------------------------------
+With 2 um settle switches the shaper baseline took 2.14 us after the supply ramp to come within
+half a trim step (startup bench, tt). The 10 pF copy followed the csa through a PMOS with only
+about 0.1 V of overdrive while the csa output was still low. The switches are now 10 um wide, and
+the baseline settles in 1.02 us.
+
+Noise listing with spaces
+-------------------------
+The kit's resistor model names its noise sources with spaces ("nr1_body 1/f noise"), which the
+first noise reader took as a garbled line. Source names may now hold spaces; the device is the part
+before the source suffix.
+
+Analyses in one deck
+--------------------
+A .noise run after a transient in the same deck failed to converge, and a `save` ahead of .noise
+left the noise plots empty. The noise deck now runs .noise first and saves only for the transient.
+ngspice vectors belong to the plot of their analysis, so values carried from one analysis to the
+next are kept in control variables (`set`).

@@ -1,0 +1,1 @@
+"""THUMP readout channel: measurement and table scripts."""
