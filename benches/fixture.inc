@@ -1,5 +1,5 @@
 * THUMP bench fixture: supplies, strip, pins and the HIT load
-* The deck sets supply_start, ramp, cdet and bias_code, and drives cal, vthp, vthn, rst_n, settle_n,
+* The deck sets supply_start, ramp, cdet and bias_code, and drives cal, vthp, vthn, settle_n,
 * trim3..trim0 and half
 
 .include ../circuits/channel.sp
@@ -37,5 +37,5 @@ x_bias0 bias0 bias0_in dvdd 0 sg13g2_buf_1
 * HIT load, one standard-cell input
 x_hit_load hit_buffered hit dvdd 0 sg13g2_buf_1
 
-x_channel in cal vthp vthn bias4 bias3 bias2 bias1 bias0 rst_n settle_n
+x_channel in cal vthp vthn bias4 bias3 bias2 bias1 bias0 settle_n
 + trim3 trim2 trim1 trim0 half hit shp shn avdd dvdd 0 channel

@@ -1,5 +1,5 @@
 THUMP csa loop: phase margin from the closed-loop transimpedance
-.param supply_start=1 ramp=1n rst_level=1 settle_level=1 cdet=13p cal_ac=0 qinj_fc=0 tinj=200n vth=0.5 bias_code=26 trim_code=8 half=1
+.param supply_start=1 ramp=1n settle_level=1 cdet=13p cal_ac=0 qinj_fc=0 tinj=200n vth=0.5 bias_code=26 trim_code=8 half=1
 .include fixture.inc
 .include stimulus.inc
 .include static_pins.inc
@@ -25,10 +25,11 @@ let y_feedback = 1 / r_feedback + j(2 * pi * frequency * c_feedback)
 let h = -z * y_feedback
 let t = h / (1 - h)
 let t_mag = mag(t)
-let t_phase = 180 / pi * cph(t)
+let t_phase = 180 / pi * ph(t)
 meas ac f_cross when t_mag=1 fall=1
 meas ac phase_cross find t_phase at=f_cross
-let phase_margin_deg = 180 + phase_cross
+* The loop lags at its crossover, so a wrapped phase above zero is a lag beyond -180 degrees.
+let phase_margin_deg = 180 + phase_cross - 360 * (phase_cross gt 0)
 let c_feedback_ff = c_feedback * 1e15
 let r_feedback_kohm = r_feedback / 1000
 let f_cross_mhz = f_cross / 1e6

@@ -1,5 +1,5 @@
 THUMP offset: zero-charge threshold over the trim codes, and the search's rule on them
-.param supply_start=1 ramp=1n rst_level=1 settle_level=1 cdet=13p cal_ac=0 qinj_fc=1 tinj=200n vth=0
+.param supply_start=1 ramp=1n settle_level=1 cdet=13p cal_ac=0 qinj_fc=1 tinj=200n vth=0
 + bias_code=26 trim_code=8 half=0
 .include fixture.inc
 .include stimulus.inc
@@ -90,17 +90,6 @@ dc v_thp $&low $&high 0.1m
 meas dc trip_final when v(hit)=$hit_level fall=1
 set trip_final = $&trip_final
 
-* the same with the settle switches closed, as the search saw it
-alter v_settle dc = 0
-dc v_thp 0.8 1.2 2m
-meas dc coarse when v(hit)=$hit_level fall=1
-let low = coarse - 2m
-let high = coarse + 2m
-dc v_thp $&low $&high 0.1m
-meas dc trip_settle when v(hit)=$hit_level fall=1
-set trip_settle = $&trip_settle
-alter v_settle dc = $logic_high
-
 * the same setting at a 1 fC threshold, by shifting the shaper output
 let vth_1fc = $gain / 1000
 let thp = 1.0 + vth_1fc / 2
@@ -123,8 +112,7 @@ let residual_signed_fc = ($trip_final - 1.0) * 1000 / $gain
 let residual_fc = abs(residual_signed_fc)
 let residual_1fc_fc = abs(($vd_trip * 1000 - $gain) / $gain)
 let lsb_fc = ($trip_0 - $trip_15) * 1000 / 15 / $gain
-let settle_shift_fc = ($trip_final - $trip_settle) * 1000 / $gain
 echo final_code = $code
-print untrimmed_signed_fc untrimmed_fc residual_signed_fc residual_fc residual_1fc_fc lsb_fc settle_shift_fc
+print untrimmed_signed_fc untrimmed_fc residual_signed_fc residual_fc residual_1fc_fc lsb_fc
 .endc
 .end

@@ -1,5 +1,5 @@
 THUMP power: analog and discriminator supplies from a transient, the logic added by the post script
-.param supply_start=1 ramp=1n rst_level=1 settle_level=1 cdet=13p cal_ac=0 qinj_fc=1 tinj=500n vth=26m
+.param supply_start=1 ramp=1n settle_level=1 cdet=13p cal_ac=0 qinj_fc=1 tinj=500n vth=26m
 + bias_code=26 trim_code=8 half=1
 .include fixture.inc
 .include stimulus.inc

@@ -1,5 +1,5 @@
 THUMP start-up: supply ramp with reset held, until the shaper baseline has settled
-.param supply_start=0 ramp=1u rst_level=0 settle_level=0 cdet=13p cal_ac=0 qinj_fc=0 tinj=30u vth=0
+.param supply_start=0 ramp=1u settle_level=0 cdet=13p cal_ac=0 qinj_fc=0 tinj=30u vth=0
 + bias_code=26 trim_code=8 half=0
 .include fixture.inc
 .include stimulus.inc

@@ -1,5 +1,5 @@
 THUMP timewalk: HIT delay for 1.25 and 10 fC at a 1 fC threshold
-.param supply_start=1 ramp=1n rst_level=1 settle_level=1 cdet=13p cal_ac=0 qinj_fc=1 tinj=200n vth=0 bias_code=26 trim_code=8 half=1
+.param supply_start=1 ramp=1n settle_level=1 cdet=13p cal_ac=0 qinj_fc=1 tinj=200n vth=0 bias_code=26 trim_code=8 half=1
 .include fixture.inc
 .include stimulus.inc
 .include static_pins.inc

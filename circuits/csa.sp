@@ -7,7 +7,7 @@
 *   Ic,opt = 25.85 mV x 14 pF x sqrt(790) / 24 ns = 424 uA
 *   bias_dac gives Ic = (code + 1) x 16 uA, so code 26 (432 uA) is nearest; default BIAS = 26
 
-.subckt csa IN CAL OUT IBIAS RST_N AVDD VSS
+.subckt csa IN CAL OUT IBIAS SETTLE_N AVDD VSS
 
 * input transistor
 * Nx=10 keeps rbb near 12 ohm, so its series noise stays small against 13 pF
@@ -28,14 +28,14 @@ xc_filter2 AVDD gate cap_cmim w=26u l=26u
 xc_filter3 AVDD gate cap_cmim w=26u l=26u
 xc_filter4 AVDD gate cap_cmim w=26u l=26u
 
-* filter bypass during reset
+* filter bypass while SETTLE_N is low
 * NMOS, because the gate node sits only about 0.6 V above VSS; driven from AVDD by the local inverter
-xm_bypass IBIAS reset gate VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xm_bypass IBIAS settle gate VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
-* reset inverter on AVDD
-* long weak PMOS, since RST_N high at 1.08 V leaves it only slightly off at ff
-xm_inv_p reset RST_N AVDD AVDD sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xm_inv_n reset RST_N VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* settle inverter on AVDD
+* long weak PMOS, since SETTLE_N high at 1.08 V leaves it only slightly off at ff
+xm_inv_p settle SETTLE_N AVDD AVDD sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xm_inv_n settle SETTLE_N VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * feedback capacitor, 5 units of 100 fF
 * Cf = 500 fF sets 2 mV/fC; top plate on IN keeps the bottom-plate load on the driven output
@@ -50,9 +50,9 @@ xc_f5 IN OUT cap_cmim w=8.165u l=8.165u
 xr_f1 OUT rf_mid VSS rhigh w=1u l=74.1u
 xr_f2 rf_mid IN VSS rhigh w=1u l=74.1u
 
-* Rf short during reset
+* Rf short while SETTLE_N is low
 * own n-well tied to OUT, so body effect does not eat the 0.8 V of gate drive
-xm_reset OUT RST_N IN OUT sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xm_settle OUT SETTLE_N IN OUT sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * calibration capacitor, one unit of the Cf array
 xc_cal IN CAL cap_cmim w=8.165u l=8.165u

@@ -10,9 +10,14 @@ xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ad=6p as=7.2p pd=46u ps=
 * same 130 kohm as the low-pass resistor, so both bases see the same DC resistance
 xr_series1 IN series_mid VSS rhigh w=1u l=42.4u
 xr_series2 series_mid base_direct VSS rhigh w=1u l=42.4u
-* bypass, 2 pF against the base's 50 fF keeps it out of the signal
-xc_bypass1 IN base_direct cap_cmim w=26u l=26u
-xc_bypass2 IN base_direct cap_cmim w=26u l=26u
+* bypass, a copy of the low-pass capacitor
+* 2 pF would pass the signal; 10 pF gives this base the copy's 1.3 us, so the settle switches' release
+* (their charge, and the step of the base current's drop across 130 kohm) decays alike on both bases
+* and cancels in stage 1. Top plates on the base, as on the copy, so neither base gets a bottom plate.
+xc_bypass1 base_direct IN cap_cmim w=40.8u l=40.8u
+xc_bypass2 base_direct IN cap_cmim w=40.8u l=40.8u
+xc_bypass3 base_direct IN cap_cmim w=40.8u l=40.8u
+xc_bypass4 base_direct IN cap_cmim w=40.8u l=40.8u
 
 * low-passed copy, 130 kohm and 10 pF, 1.3 us
 xr_lowpass1 IN lowpass_mid VSS rhigh w=1u l=42.4u
@@ -23,9 +28,8 @@ xc_lowpass3 base_copy VSS cap_cmim w=40.8u l=40.8u
 xc_lowpass4 base_copy VSS cap_cmim w=40.8u l=40.8u
 
 * settle switches, on while SETTLE_N is low
-* both bases tied to the csa output, so the search trims everything after this point;
-* own n-wells on IN keep the gate drive near 0.9 V; W = 10 um lets the 10 pF copy follow the csa
-* within 0.1 us at start-up
+* Own n-wells on IN keep the gate drive near 0.9 V; W = 10 um lets the 10 pF copy follow the csa
+* within 0.1 us at start-up. Keep the two equal: only then do their release charges cancel.
 xm_settle_direct IN SETTLE_N base_direct IN sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
 xm_settle_copy IN SETTLE_N base_copy IN sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
 

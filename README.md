@@ -1,0 +1,89 @@
+# THUMP
+
+THUMP is one binary readout channel for a silicon microstrip tracker, designed at transistor level on
+IHP SG13G2. The charge of one strip is integrated by a bipolar charge amplifier, shaped by a
+differential CR-RC filter with a 24 ns peaking time, compared with a threshold shared by a column of
+channels, and turned into one hit bit on the 1.2 V logic supply. At start-up a successive-approximation
+search in SystemVerilog trims the channel's zero-charge threshold with a 4-bit current DAC, so that the
+threshold offset stays below 0.1 fC. The channel is meant to be tiled into a column by chip designers.
+
+The design is built around one idea: the input transistor runs at the collector current that
+minimises the equivalent noise charge for CR-RC shaping, Ic,opt = (kT/q)(Ca + Cd) sqrt(beta) / Tp
+(Analog Readout for the ATLAS Semiconductor Tracker, Chapter 3). With the model's beta of 790 at the
+bias, 13 pF of strip, 1 pF at the input and 24 ns, this is 424 uA, and the default BIAS code is 26
+(432 uA). The bias follows kT/q from a PTAT reference, as the optimum does.
+
+```
+          CAL -- Ccal --+
+ strip (13 pF, 1.5 Mohm,|
+ 0.5 nA) ---------- IN -+-> csa -> shaper -> thresh_amp -> discriminator -> HIT (DVDD)
+                             ^        ^        ^     ^   ^
+          BIAS[4:0] -> bias_dac       |   VTHP/VTHN  +-- trim_dac <-- TRIM[3:0], HALF
+                             ^        |                                   ^
+                        bias_ref -----+-- PTAT and ZTC currents           |
+                                                     calibration (RTL) ---+ <-- CLK, RST_N, HIT
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Kind | Description |
+|---|---|---|
+| IN | analog | strip input, the base of the input transistor. Positive charge moves the csa output down and the shaper output SHP - SHN up. |
+| CAL | analog | test step into the 100 fF calibration capacitor, 10 mV a fC |
+| VTHP, VTHN | analog | threshold as a differential voltage at the shaper output, common mode 1.0 V |
+| BIAS[4:0] | static, 1.2 V | input transistor current, Ic = (code + 1) x 16 uA PTAT; default 26 |
+| CLK | 1.2 V | 40 MHz clock of the calibration logic |
+| RST_N | 1.2 V | active low; shorts Rf and the load-gate filter while low; calibration starts at its release |
+| SETTLE_N | 1.2 V | driven by DONE; while low, both shaper stage 1 inputs are tied to the csa output |
+| TRIM[3:0], HALF | 1.2 V | from the logic. Each TRIM LSB raises the zero-charge threshold by one step (0.1 fC); HALF high raises it by half a step against HALF low. |
+| HIT | 1.2 V | high while the shaper output is above the threshold; drives one standard-cell input |
+| DONE | 1.2 V | calibration finished, TRIM and HALF held for read-back |
+| SHP, SHN | analog | shaper output, for test; not loaded in use |
+| AVDD, DVDD, VSS | supply | 1.5 V +-5 %, 1.2 V +-10 %, common ground |
+
+## Operation
+
+With a strip connected, hold RST_N low for at least 1 ms after the supplies are up, because the
+sensor's coupling capacitor relaxes through its bias resistor over that time. The logic then waits
+16 clocks, decides one trim bit every 37 clocks from the MSB with the input quiet and the threshold at
+zero (a bit stays set while HIT is high in more than 16 of 32 clocks), flips HALF high and raises DONE
+166 clocks after the release, 4.15 us at 40 MHz. Releasing the settle switches at DONE disturbs the
+threshold for a few microseconds (time constant 1.3 us), so the channel is used from 5 us after DONE.
+
+## Set-up
+
+On a fresh machine with the tools below and `PDK_ROOT` pointing at the kits:
+
+    make sim      # the whole channel with its logic at tt (CORNER=slow, cold or fast for the others)
+    make check    # what CI runs: pytest, then signoff run on signoff/thump.toml
+
+`make tables` writes the gm/ID and gm/Ic tables (CSV under build/tables, plots in doc/), and
+`make noise-bias` sweeps the BIAS code at tt and slow (doc/noise_bias.csv and .png, about 20 minutes).
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this design flow. It judges every row of the
+specification at every corner from the benches in `benches/`; its last line is the verdict, and only
+SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, which CI prints.
+
+Other tools: ngspice 45 with the IHP SG13G2 models, Icarus Verilog (the logic runs inside ngspice
+through d_cosim), Yosys with read_slang and OpenSTA (logic power from the synthesised netlist), and
+Python 3 with numpy, scipy, matplotlib and pytest. The layout script will use gdstk and the model
+OpenVAF; neither part exists yet.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| circuits/ | one hand-written subcircuit a block, and channel.sp, the analog top |
+| rtl/ | calibration.sv |
+| benches/ | the ngspice decks, their shared fixture and the d_cosim wrapper |
+| thump/ | tables, ENC from a noise spectrum, the noise-versus-bias sweep |
+| tests/ | pytest, with own inputs in tests/cases/ |
+| signoff/ | the configuration, the locked limits copy, and pending |
+| doc/ | design review table, design notes, plots |
+| flow/ | synthesis and power scripts for the logic |
