@@ -9,7 +9,7 @@ THUMP offset: zero-charge threshold over the trim codes, and the search's rule o
 i_shift shn shp dc 0
 
 * Trim bits and HALF are set with alter on their sources, so the circuit is never reloaded and the
-* mismatch sample stays the same. A trip point is found by a coarse sweep over +-200 mV in 2 mV steps and
+* mismatch sample stays the same. A trip point is found by a coarse sweep over +-400 mV in 4 mV steps and
 * a fine one in 0.1 mV steps around it (finer steps through the discriminator's edge upset the DC solution).
 .control
 save v(shp) v(shn) v(hit) i(v_cal) v(dvdd)
@@ -33,20 +33,20 @@ reset
 op
 
 * untrimmed: code 1000 with HALF low, the state the search starts from
-dc v_thp 0.8 1.2 2m
+dc v_thp 0.6 1.4 4m
 meas dc coarse when v(hit)=$hit_level fall=1
-let low = coarse - 2m
-let high = coarse + 2m
+let low = coarse - 4m
+let high = coarse + 4m
 dc v_thp $&low $&high 0.1m
 meas dc trip_8 when v(hit)=$hit_level fall=1
 set trip_8 = $&trip_8
 
 * step size from codes 0000 and 1111
 alter v_trim3 dc = 0
-dc v_thp 0.8 1.2 2m
+dc v_thp 0.6 1.4 4m
 meas dc coarse when v(hit)=$hit_level fall=1
-let low = coarse - 2m
-let high = coarse + 2m
+let low = coarse - 4m
+let high = coarse + 4m
 dc v_thp $&low $&high 0.1m
 meas dc trip_0 when v(hit)=$hit_level fall=1
 set trip_0 = $&trip_0
@@ -54,10 +54,10 @@ alter v_trim3 dc = $logic_high
 alter v_trim2 dc = $logic_high
 alter v_trim1 dc = $logic_high
 alter v_trim0 dc = $logic_high
-dc v_thp 0.8 1.2 2m
+dc v_thp 0.6 1.4 4m
 meas dc coarse when v(hit)=$hit_level fall=1
-let low = coarse - 2m
-let high = coarse + 2m
+let low = coarse - 4m
+let high = coarse + 4m
 dc v_thp $&low $&high 0.1m
 meas dc trip_15 when v(hit)=$hit_level fall=1
 set trip_15 = $&trip_15
@@ -82,25 +82,27 @@ end
 
 * final setting, HALF flipped high
 alter v_half dc = $logic_high
-dc v_thp 0.8 1.2 2m
+dc v_thp 0.6 1.4 4m
 meas dc coarse when v(hit)=$hit_level fall=1
-let low = coarse - 2m
-let high = coarse + 2m
+let low = coarse - 4m
+let high = coarse + 4m
 dc v_thp $&low $&high 0.1m
 meas dc trip_final when v(hit)=$hit_level fall=1
 set trip_final = $&trip_final
 
-* the same setting at a 1 fC threshold, by shifting the shaper output
+* the same setting at a 1 fC threshold, by shifting the shaper output from its zero-charge level
 let vth_1fc = $gain / 1000
 let thp = 1.0 + vth_1fc / 2
 let thn = 1.0 - vth_1fc / 2
 alter v_thp dc = $&thp
 alter v_thn dc = $&thn
-dc i_shift 0 4u 20n
+dc i_shift -10u 10u 50n
 let vd = v(shp) - v(shn)
+meas dc vd_zero find vd at=0
+set vd_zero = $&vd_zero
 meas dc coarse when v(hit)=$hit_level rise=1
-let low = coarse - 40n
-let high = coarse + 40n
+let low = coarse - 100n
+let high = coarse + 100n
 dc i_shift $&low $&high 4n
 let vd = v(shp) - v(shn)
 meas dc vd_trip find vd when v(hit)=$hit_level rise=1
@@ -110,7 +112,7 @@ let untrimmed_signed_fc = ($trip_8 - 1.0) * 1000 / $gain
 let untrimmed_fc = abs(untrimmed_signed_fc)
 let residual_signed_fc = ($trip_final - 1.0) * 1000 / $gain
 let residual_fc = abs(residual_signed_fc)
-let residual_1fc_fc = abs(($vd_trip * 1000 - $gain) / $gain)
+let residual_1fc_fc = abs(($vd_trip - $vd_zero) * 1000 / $gain - 1)
 let lsb_fc = ($trip_0 - $trip_15) * 1000 / 15 / $gain
 echo final_code = $code
 print untrimmed_signed_fc untrimmed_fc residual_signed_fc residual_fc residual_1fc_fc lsb_fc

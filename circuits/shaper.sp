@@ -2,6 +2,9 @@
 
 .subckt shaper IN SHP SHN IBIAS SETTLE_N AVDD VSS
 
+* Every npn runs with selft=0: at a few microamps it heats by less than 0.1 K, and the thermal node
+* stalls the solver at zero current (supply ramps from 0 V) and at cold.
+
 * bias mirror, 5 uA PTAT in
 * W/L = 40 keeps the mirror near weak inversion, so the stage 1 tail still works at 0.1 V
 xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ad=6p as=7.2p pd=46u ps=56u
@@ -35,8 +38,8 @@ xm_settle_copy IN SETTLE_N base_copy IN sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.5p 
 
 * stage 1, gain 7 at midband
 * Nx=4 at 15 uA each keeps the current density 11 times below the input transistor's, for tail headroom at fast
-xq_1a stage1_a base_direct tail1 VSS npn13G2 Nx=4
-xq_1b stage1_b base_copy tail1 VSS npn13G2 Nx=4
+xq_1a stage1_a base_direct tail1 VSS npn13G2 Nx=4 selft=0
+xq_1b stage1_b base_copy tail1 VSS npn13G2 Nx=4 selft=0
 * loads, 24 kohm; with Rb they set the midband gain gm (RL || Rb)
 xr_load1a AVDD stage1_a VSS rppd w=1u l=92.5u
 xr_load1b AVDD stage1_b VSS rppd w=1u l=92.5u
@@ -64,8 +67,8 @@ xr_b1 base2_a base2_mid VSS rppd w=1u l=100.4u
 xr_b2 base2_mid base2_b VSS rppd w=1u l=100.4u
 
 * stage 2, gain 15, integrating
-xq_2a SHN base2_a tail2 VSS npn13G2 Nx=2
-xq_2b SHP base2_b tail2 VSS npn13G2 Nx=2
+xq_2a SHN base2_a tail2 VSS npn13G2 Nx=2 selft=0
+xq_2b SHP base2_b tail2 VSS npn13G2 Nx=2 selft=0
 * loads 21 kohm with 1.05 pF, RC = 22 ns; the csa rise and stage 1 add the rest
 xr_load2a AVDD SHN VSS rppd w=1u l=81.1u
 xr_load2b AVDD SHP VSS rppd w=1u l=81.1u

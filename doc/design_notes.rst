@@ -55,3 +55,44 @@ A .noise run after a transient in the same deck failed to converge, and a `save`
 left the noise plots empty. The noise deck now runs .noise first and saves only for the transient.
 ngspice vectors belong to the plot of their analysis, so values carried from one analysis to the
 next are kept in control variables (`set`).
+
+Settle switches released at DONE
+--------------------------------
+In the first channel the settle switches followed DONE, so the search ran with both stage 1 inputs
+tied to the csa output. After DONE the zero-charge threshold was 0.126 fC off when measured 2 us
+later (channel bench, tt). Two causes: at release both bases drop by Ib x 130 kohm, the direct base
+with 0.26 us and the copy with 1.3 us, so the step did not cancel; and with mismatch the two base
+currents differ by about 10 %, so the threshold with the switches open differs from the one the
+search trimmed, by 0.09 fC rms at tt and 0.28 fC rms at slow (hand runs of the csa and shaper with
+12 mismatch samples). The bypass capacitor on the direct input is now 10 pF, a copy of the low-pass
+capacitor, so the release decays alike on both bases. The settle switches, the Rf switch and the
+load-gate bypass now follow their own pin SETTLE_N, which is released before RST_N, so the search
+trims the channel in the state it is used in.
+
+Offset bench sweeps
+-------------------
+A DC sweep of the threshold run after a transient in the same ngspice run found the trip point
+24 mV away from a fresh sweep. The bench now runs its transient first and reloads the circuit
+(the mismatch sample stays) before the DC sweeps. Fine sweeps in 20 uV steps through the
+discriminator's edge failed to converge; 0.1 mV steps converge and resolve 0.002 fC.
+
+HBT mismatch
+------------
+The untrimmed offset of the 16 mismatch samples at tt spread from 0.15 to 2.0 fC (offset bench,
+signoff run, first attempt), against a trim range of 0.75 fC. The kit's mismatch model gives each
+npn13G2 instance 10 % sigma of emitter area whatever its size, 3.7 mV of Vbe a pair, and both
+shaper pairs reach the output about 16 times. The plan assumed 0.25 mV a pair. Parallel instances
+lower it by the square root of their number only, so the gain distribution after stage 1 has to
+change. This is open.
+
+Loop phase
+----------
+The loop bench first took the unwrapped phase of the loop gain, which jumps by a turn where the
+loop gain is large and 1 - H is small, and printed 447 degrees. It now takes the wrapped phase at
+the crossover and reads a positive value as a lag beyond -180 degrees.
+
+d_cosim restart
+---------------
+An operating point ahead of the transient in the channel deck ran the Icarus simulation once, and
+libvvp can't run it twice, so the logic had no inputs or outputs in the transient. The channel deck
+runs the transient alone, from its own operating point.

@@ -37,8 +37,8 @@ RESULTS_TABLE
 | VTHP, VTHN | analog | threshold as a differential voltage at the shaper output, common mode 1.0 V |
 | BIAS[4:0] | static, 1.2 V | input transistor current, Ic = (code + 1) x 16 uA PTAT; default 26 |
 | CLK | 1.2 V | 40 MHz clock of the calibration logic |
-| RST_N | 1.2 V | active low; shorts Rf and the load-gate filter while low; calibration starts at its release |
-| SETTLE_N | 1.2 V | driven by DONE; while low, both shaper stage 1 inputs are tied to the csa output |
+| SETTLE_N | 1.2 V | active low; shorts Rf, bypasses the load-gate filter and ties both shaper stage 1 inputs to the csa output. Release it at least 10 us before RST_N. |
+| RST_N | 1.2 V | active-low reset of the calibration logic; calibration starts at its release |
 | TRIM[3:0], HALF | 1.2 V | from the logic. Each TRIM LSB raises the zero-charge threshold by one step (0.1 fC); HALF high raises it by half a step against HALF low. |
 | HIT | 1.2 V | high while the shaper output is above the threshold; drives one standard-cell input |
 | DONE | 1.2 V | calibration finished, TRIM and HALF held for read-back |
@@ -47,12 +47,14 @@ RESULTS_TABLE
 
 ## Operation
 
-With a strip connected, hold RST_N low for at least 1 ms after the supplies are up, because the
-sensor's coupling capacitor relaxes through its bias resistor over that time. The logic then waits
-16 clocks, decides one trim bit every 37 clocks from the MSB with the input quiet and the threshold at
-zero (a bit stays set while HIT is high in more than 16 of 32 clocks), flips HALF high and raises DONE
-166 clocks after the release, 4.15 us at 40 MHz. Releasing the settle switches at DONE disturbs the
-threshold for a few microseconds (time constant 1.3 us), so the channel is used from 5 us after DONE.
+Hold SETTLE_N and RST_N low while the supplies come up. Release SETTLE_N first and RST_N at least
+10 us later; with a strip connected, RST_N is released at least 1 ms after the supplies, because the
+sensor's coupling capacitor relaxes through its bias resistor over that time. The front end settles
+in between (the low-passed copy of the csa output has a 1.3 us time constant), so the search trims
+the channel in the state in which it is used. After reset the logic waits 16 clocks, then decides one
+trim bit every 37 clocks from the MSB with the input quiet and the threshold at zero (a bit stays set
+while HIT is high in more than 16 of 32 clocks), flips HALF high and raises DONE 166 clocks after the
+release, 4.15 us at 40 MHz.
 
 ## Set-up
 
