@@ -96,3 +96,20 @@ d_cosim restart
 An operating point ahead of the transient in the channel deck ran the Icarus simulation once, and
 libvvp can't run it twice, so the logic had no inputs or outputs in the transient. The channel deck
 runs the transient alone, from its own operating point.
+
+Solver stalls in the npn thermal node
+-------------------------------------
+The whole-channel transient stopped at slow with "timestep too small" on a stage 1 npn, and the
+start-up deck's operating point at 0 V supplies failed at cold in bias_ref (first CI run). The
+shaper, thresh_amp and discriminator npn now run with selft=0, since they heat by less than 0.1 K
+at a few microamps; the channel then runs at slow. In bias_ref the same change broke the operating
+point of two mismatch samples, so bias_ref keeps the model's self-heating, and the start-up deck
+starts its transient from the all-zero state that 0 V supplies define (uic) instead of an operating
+point.
+
+Offset bench range
+------------------
+Mismatch samples with 2 to 3 fC of untrimmed offset put the trip point outside the first sweep
+(+-200 mV) and the 1 fC trip below zero shift, so the sample gave no figure. The sweeps now cover
++-400 mV of threshold and +-10 uA of shift, and the error at 1 fC counts from the shaper output's own
+zero-charge level, which carries the shaper's offset of up to 145 mV.

@@ -26,7 +26,40 @@ bias, 13 pF of strip, 1 pF at the input and 24 ns, this is 424 uA, and the defau
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics (no layout is drawn yet), simulated by `make check`, which
+runs `signoff run signoff/thump.toml` at the four locked corners, on commit 699626e. The offset rows use
+16 fixed-seed mismatch samples a corner; every other figure is the nominal circuit. Power is at tt,
+the logic part from the synthesised netlist with OpenSTA.
+
+| Figure | tt | slow | cold | fast |
+|---|---|---|---|---|
+| gain (mV/fC), 40 to 65 | 52.9 | 46.7 | 46.5 | 55.9 |
+| peaking time (ns), 18 to 32 | 24.3 | 29.0 | 29.4 | 19.8 |
+| stage 1 tail Vds (mV) | 184 | 383 | 202 | 92 |
+| ENC at 13 pF (e rms), at most 1500 (stretch 1000) | 764 | 985 | 718 | 635 |
+| timewalk 1.25 to 10 fC at 1 fC (ns), at most 18 | 11.6 | 12.1 | 11.8 | 11.6 |
+| csa phase margin, 1 pF (deg), at least 45 | 75 | 72 | 75 | 78 |
+| csa phase margin, 13 pF (deg), at least 45 | 87 | 85 | 88 | 88 |
+| start-up to half a step (us), at most 2 | 1.27 | 1.58 | 1.91 | 1.01 |
+| calibration time (us), at most 5 | 4.14 | 4.14 | 4.14 | 4.14 |
+| hit errors, 0 | 0 | 0 | 0 | 0 |
+| offset after one calibration, nominal (fC), at most 0.1 | 0.018 | 0.028 | 0.020 | 0.013 |
+| offset before trim, worst of 16 samples (fC), stretch 0.2 | 3.09 | 3.65 | 2.44 | 2.64 |
+| offset after the search rule, worst of 16 (fC), at most 0.1 | 2.21 (8 of 16 above 0.1) | 2.67 (8 of 16 above 0.1) | 1.49 (6 of 16 above 0.1) | 1.78 (7 of 16 above 0.1) |
+| error at a 1 fC threshold, worst of 16 (fC) | 2.23 (8 of 16 above 0.1) | 2.71 (8 of 16 above 0.1) | 1.49 (5 of 16 above 0.1) | 1.78 (7 of 16 above 0.1) |
+| trim step, range of 16 (fC) | 0.092 to 0.129 | 0.107 to 0.141 | 0.102 to 0.137 | 0.084 to 0.143 |
+| power, analog + logic (mW), at most 1.5 | 1.06 (0.99 analog, 0.07 logic) | | | |
+
+The noise is dominated by the input transistor (628 e of 764 e at tt, 859 e of 985 e at slow, its
+collector and base shot noise with rbb together), then the load PMOS (255 e) and Rf (257 e); the
+filtered bias mirror does not appear among the six largest (noise bench, post.log of the same run).
+
+The whole channel calibrates and detects at every corner, and every transistor row is met except the
+offset after trim with mismatch. The kit's mismatch model gives each npn13G2 instance 10 % sigma of
+emitter area whatever its size, so each shaper pair has about 3.7 mV of offset, which reaches the
+shaper output about 16 times; the trim range of 0.75 fC covers only half of the samples. This row is
+open in `signoff/pending`, as are the parts not built yet (layout, model, logic bench and flow,
+s-curves, datasheet, planted faults).
 
 ## Ports
 
