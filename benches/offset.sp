@@ -8,9 +8,9 @@ THUMP offset: zero-charge threshold over the trim codes, and the search's rule o
 * DC shift of the shaper output, for the trip point at a 1 fC threshold
 i_shift shn shp dc 0
 
-* Trim bits and HALF are set with alter on their sources, so the circuit is never reloaded and the
-* mismatch sample stays the same. A trip point is found by a coarse sweep over +-400 mV in 4 mV steps and
-* a fine one in 0.1 mV steps around it (finer steps through the discriminator's edge upset the DC solution).
+* Trim bits and HALF are set with alter on their sources. The mismatch sample stays the same through the
+* whole run. A trip point is found by a coarse sweep over +-400 mV in 4 mV steps and a fine one in
+* 0.1 mV steps around it (finer steps through the discriminator's edge upset the DC solution).
 .control
 save v(shp) v(shn) v(hit) i(v_cal) v(dvdd)
 op
