@@ -43,7 +43,6 @@ r_cal cal_drive cal 50
 .control
 save v(shp) v(shn) v(hit) v(done) v(dvdd) v(vthp) v(vthn) i(v_cal) v(trim3) v(trim2) v(trim1) v(trim0) v(half)
 tran 2n 8.5u
-let hit_level = v(dvdd) / 2
 meas tran t_done when v(done)=0.6 rise=1
 let cal_time_us = (t_done - 0.5u) * 1e6
 meas tran code3 find v(trim3) at=4.9u

@@ -2,9 +2,6 @@
 
 .subckt bias_ref IDAC ISHAPER ITHRESH IDISC ITRIM AVDD VSS
 
-* Every npn runs with: at a few microamps it heats by less than 0.1 K, and the thermal node
-* stalls the solver at zero current (supply ramps from 0 V) and at cold.
-
 * PTAT core, 2 uA a branch, I = VT ln(8) / R1
 xmp1 x1 g AVDD AVDD sg13_hv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ 2 units of 1 uA, W/L 4 a unit in moderate inversion; Vsd 0.69 V at cold
 xmp2 g g AVDD AVDD sg13_hv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ matches xmp1

@@ -2,8 +2,8 @@
 
 .subckt shaper IN SHP SHN IBIAS SETTLE_N AVDD VSS
 
-* Every npn runs with selft=0: at a few microamps it heats by less than 0.1 K, and the thermal node
-* stalls the solver at zero current (supply ramps from 0 V) and at cold.
+* Every npn runs with selft=0: at a few microamps it heats by less than 0.1 K, and its thermal node
+* stopped the whole-channel transient at slow with 'timestep too small'.
 
 * bias mirror, 5 uA PTAT in
 * W/L = 40 keeps the mirror near weak inversion, so the stage 1 tail still works at 0.1 V

@@ -2,8 +2,8 @@
 
 .subckt thresh_amp SHP SHN VTHP VTHN OUTP OUTN IBIAS AVDD VSS
 
-* Every npn runs with selft=0: at a few microamps it heats by less than 0.1 K, and the thermal node
-* stalls the solver at zero current (supply ramps from 0 V) and at cold.
+* Every npn runs with selft=0: at a few microamps it heats by less than 0.1 K, and its thermal node
+* stopped the whole-channel transient at slow with 'timestep too small'.
 
 * bias mirror, 5 uA PTAT in
 xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ad=6p as=7.2p pd=46u ps=56u
