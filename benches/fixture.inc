@@ -5,6 +5,7 @@
 .include ../circuits/channel.sp
 .include ../circuits/csa.sp
 .include ../circuits/shaper.sp
+.include ../circuits/servo.sp
 .include ../circuits/thresh_amp.sp
 .include ../circuits/discriminator.sp
 .include ../circuits/trim_dac.sp

@@ -262,3 +262,42 @@ def test_contributors_extended_instance_name(tmp_path):
                        "onoise_total_r1_b_thermal = 4.0e-06\n")
     with pytest.raises(noise.NoiseInputError, match="extends another"):
         noise.largest_contributors(listing, 50.0)
+
+
+# Block shares
+
+def test_block_noise_sums_its_devices(tmp_path):
+    listing = tmp_path / "blocks.txt"
+    listing.write_text("onoise_total = 4.5825756950e-06\n"
+                       "onoise_total_q.x_channel.xcsa.xq_in.qnpn13g2 = 4.0e-06\n"
+                       "onoise_total_n.x_channel.xservo.xm_a.nsg13_hv_nmos_idid = 2.0e-06\n"
+                       "onoise_total_n.x_channel.xservo.xm_b.nsg13_hv_nmos_idid = 1.0e-06\n"
+                       "onoise_total_r.x_channel.xservo_copy.r1 = 0.0\n")
+    per_electron = 50.0e-3 / 1e-15 * ELECTRON
+    enc, share = noise.block_noise(listing, 50.0, "xservo")
+    assert enc == pytest.approx(math.sqrt(5.0e-12) / per_electron, rel=1e-9)
+    assert share == pytest.approx(5.0 / 21.0, rel=1e-9)
+
+    enc_csa, share_csa = noise.block_noise(listing, 50.0, "xcsa")
+    assert share_csa == pytest.approx(16.0 / 21.0, rel=1e-9)
+    assert enc_csa > enc
+
+
+def test_block_noise_missing_block():
+    with pytest.raises(noise.NoiseInputError, match="no device in block"):
+        noise.block_noise(LISTING, 50.0, "xservo")
+
+
+def test_block_from_cli(tmp_path, capsys):
+    spectrum = write_spectrum(tmp_path / "onoise.txt", SERIES_DENSITY, PARALLEL_DENSITY)
+    code, output, error = run_cli([spectrum, "--gain-mv-fc", GAIN_MV_FC, "--contributors", LISTING,
+                                   "--count", 1, "--block", "input=xq"], capsys)
+    assert code == 0, error
+    assert "input_enc_e = " in output
+    code, output, error = run_cli([spectrum, "--gain-mv-fc", GAIN_MV_FC, "--block", "input=xq"], capsys)
+    assert code != 0
+    assert "needs --contributors" in error
+    code, output, error = run_cli([spectrum, "--gain-mv-fc", GAIN_MV_FC, "--contributors", LISTING,
+                                   "--block", "input"], capsys)
+    assert code != 0
+    assert "NAME=PATH" in error

@@ -136,11 +136,10 @@ def read_noise_totals(path):
     return total, entries
 
 
-def largest_contributors(listing_path, gain_mv_fc, count=10, units="V"):
-    """Devices by noise power, as (device, enc_e, share of output power)."""
+def device_powers(listing_path, units="V"):
+    """Noise power of each device at the output, and the total, in V^2."""
     if units not in ("V", "V2"):
         raise NoiseInputError(f"units must be V or V2, got {units!r}")
-    per_electron = volts_per_electron(gain_mv_fc)
     total, entries = read_noise_totals(listing_path)
 
     def as_power(value):
@@ -164,9 +163,26 @@ def largest_contributors(listing_path, gain_mv_fc, count=10, units="V"):
             f"{listing_path}: device noise does not add up to {TOTAL_PREFIX} in {units} "
             f"(sum {device_sum:.4g}, total {total_power:.4g}); check the units, that the listing "
             f"is complete and that no instance name extends another with an underscore")
+    return power, total_power
 
-    ranked = sorted(devices, key=lambda name: power[name], reverse=True)[:count]
+
+def largest_contributors(listing_path, gain_mv_fc, count=10, units="V"):
+    """Devices by noise power, as (device, enc_e, share of output power)."""
+    per_electron = volts_per_electron(gain_mv_fc)
+    power, total_power = device_powers(listing_path, units)
+    ranked = sorted(power, key=lambda name: power[name], reverse=True)[:count]
     return [(name, math.sqrt(power[name]) / per_electron, power[name] / total_power) for name in ranked]
+
+
+def block_noise(listing_path, gain_mv_fc, block, units="V"):
+    """ENC and power share of every device whose instance path holds `block` (x_channel.xservo)."""
+    per_electron = volts_per_electron(gain_mv_fc)
+    power, total_power = device_powers(listing_path, units)
+    members = [name for name in power if f".{block}." in f".{name}."]
+    if not members:
+        raise NoiseInputError(f"{listing_path}: no device in block {block!r}")
+    block_power = sum(power[name] for name in members)
+    return math.sqrt(block_power) / per_electron, block_power / total_power
 
 
 def print_contributors(listing_path, gain_mv_fc, count=10, units="V", stream=None):
@@ -190,6 +206,9 @@ def main(argv=None):
     parser.add_argument("--contributors", metavar="LISTING",
                         help="ngspice 'print all' listing of the noise2 plot, to rank devices")
     parser.add_argument("--count", type=int, default=10, help="devices to list")
+    parser.add_argument("--block", action="append", default=[], metavar="NAME=PATH",
+                        help="print NAME_enc_e, the noise of the devices under instance PATH "
+                             "(servo=x_channel.xservo); needs --contributors")
     parser.add_argument("--units", choices=("V", "V2"), default="V",
                         help="units of the listing totals (V2 when sqrnoise is set)")
     arguments = parser.parse_args(argv)
@@ -197,14 +216,27 @@ def main(argv=None):
     try:
         enc = enc_electrons(arguments.spectrum, arguments.gain_mv_fc)
         rows = []
+        blocks = []
+        if arguments.block and not arguments.contributors:
+            raise NoiseInputError("--block needs --contributors")
         if arguments.contributors:
             rows = largest_contributors(arguments.contributors, arguments.gain_mv_fc,
                                         arguments.count, arguments.units)
+        for item in arguments.block:
+            name, separator, path = item.partition("=")
+            if not separator or not name or not path:
+                raise NoiseInputError(f"--block takes NAME=PATH, got {item!r}")
+            enc_block, share = block_noise(arguments.contributors, arguments.gain_mv_fc, path,
+                                           arguments.units)
+            blocks.append((name, enc_block, share))
     except NoiseInputError as error:
         print(f"thump.noise: error: {error}", file=sys.stderr)
         return 1
 
     print(f"enc_e = {enc:.2f}")
+    for name, enc_block, share in blocks:
+        print(f"{name}_enc_e = {enc_block:.2f}")
+        print(f"{name}_share_pct = {100.0 * share:.3f}")
     if rows:
         print_rows(rows)
     return 0
