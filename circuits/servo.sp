@@ -35,21 +35,28 @@ xr_ref_top AVDD reference VSS rhigh w=1u l=98.2u b=3
 xr_ref_bottom reference VSS VSS rhigh w=1u l=183.5u b=3
 xc_ref reference VSS cap_cmim w=36.5u l=36.5u
 
-* hold at zero correction while SETTLE_N is low
-* PMOS, because the reference sits near 1 V; n-well on AVDD so the integrator can rise above the reference
-xm_hold integrator SETTLE_N reference AVDD sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* zero correction while SETTLE_N is low
+* The correction and return currents are switched off, so the shaper starts as it would with no servo,
+* and the integrator is tied to the reference, so that the release starts from zero correction.
+* The tie is a core PMOS with its n-well on the reference: the HV device has too little overdrive
+* at cold with the node near 0.9 V.
+xm_hold integrator SETTLE_N reference reference sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * correction transconductor
-* 500 kohm of rppd between the sources sets 4 uA/V, so the stage 2 input moves by a ratio of rppd
+* 400 kohm of rppd between the sources sets about 4 uA/V, so the stage 2 input moves by a ratio of rppd
 * resistors; the tails steer up to 2 uA, about 45 mV at stage 2's inputs
 xm_corr_a CORR_A integrator source_a VSS sg13_hv_nmos w=20u l=2u ng=2 ad=2.3p as=4.6p pd=22u ps=44u
 xm_corr_b CORR_B reference source_b VSS sg13_hv_nmos w=20u l=2u ng=2 ad=2.3p as=4.6p pd=22u ps=44u
 xr_degeneration source_a source_b VSS rppd w=0.5u l=77.6u b=9
-xm_tail_a source_a IBIAS VSS VSS sg13_hv_nmos w=4u l=12u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm_tail_b source_b IBIAS VSS VSS sg13_hv_nmos w=4u l=12u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm_tail_a source_a IBIAS enable_a VSS sg13_hv_nmos w=4u l=12u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm_tail_b source_b IBIAS enable_b VSS sg13_hv_nmos w=4u l=12u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* enables, on while SETTLE_N is high; a few mV at 1 uA
+xm_enable_a enable_a SETTLE_N VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm_enable_b enable_b SETTLE_N VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * common-mode return, 2 uA into the Rb midpoint
-xm_return_ref return_gate IBIAS VSS VSS sg13_hv_nmos w=4u l=12u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm_return_ref return_gate IBIAS enable_return VSS sg13_hv_nmos w=4u l=12u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm_enable_return enable_return SETTLE_N VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm_return_diode return_gate return_gate AVDD AVDD sg13_hv_pmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm_return_1 CORR_MID return_gate AVDD AVDD sg13_hv_pmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm_return_2 CORR_MID return_gate AVDD AVDD sg13_hv_pmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
