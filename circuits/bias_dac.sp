@@ -1,12 +1,12 @@
-* bias_dac: (code + 1) x IREF sink for the csa bias
+* bias_dac: (code + 1) x IREF / 2 sink for the csa bias
 
 .subckt bias_dac IOUT BIAS4 BIAS3 BIAS2 BIAS1 BIAS0 IREF AVDD VSS
 
 * reference
 * xrd drops about 0.3 V so that xmr runs near the cells' Vds (0.29 to 0.59 V)
 * instead of at its own Vgs; without it the cells lose 1.2 % at tt and 2.7 % at cold.
-xrd IREF nr VSS rppd w=0.5u l=75u b=3 $ 153k, four legs; keeps xmr at Vds 0.47 to 0.53 V
-xmr nr IREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ unit, 2 uA; L 4u for output resistance, gate line stays near 2.5 pF
+xrd IREF nr VSS rppd w=0.5u l=37.5u b=3 $ 77k, four legs; keeps xmr at Vds 0.47 to 0.53 V
+xmr nr IREF VSS VSS sg13_hv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ 2 units at 4 uA, twice the cell unit, so the 2.5 pF gate line charges twice as fast at start-up; L 4u for output resistance
 
 * always-on unit
 xs0 IOUT AVDD n0 VSS sg13_hv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ replica of a cell switch, held on

@@ -70,7 +70,7 @@ xq5_3 ITRIM x4 VSS VSS npn13G2 Nx=1 $ unit
 xq5_4 ITRIM x4 VSS VSS npn13G2 Nx=1 $ unit
 
 * outputs; Vsd at 1.425 V and cold into a 0.84 V diode, against Vdsat 0.12 V
-xmo1 IDAC g AVDD AVDD sg13_hv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ 2 units, Vsd 0.59 V
+xmo1 IDAC g AVDD AVDD sg13_hv_pmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ 4 units, so the bias_dac gate line charges in time at cold; Vsd 0.59 V
 xmo2 ISHAPER g AVDD AVDD sg13_hv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u $ 5 units, Vsd 0.59 V
 xmo3 ITHRESH g AVDD AVDD sg13_hv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u $ 5 units, Vsd 0.59 V
 xmo4 IDISC g AVDD AVDD sg13_hv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u $ 5 units, Vsd 0.59 V
