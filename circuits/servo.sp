@@ -9,8 +9,8 @@ xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=12u ng=1 ad=1.36p as=1.36p pd=8.6
 xm_tail_in_1 tail_in IBIAS tail_in_mid VSS sg13_hv_nmos w=0.5u l=50u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_tail_in_2 tail_in_mid IBIAS VSS VSS sg13_hv_nmos w=0.5u l=50u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* sense low-pass, 1 Mohm and 2 pF, 80 kHz
-* far below the shaper's band and far above the loop's 3 kHz crossover
+* sense low-pass, 1 Mohm against 2 pF and the pair's 1.7 pF of gate, 40 kHz
+* far below the shaper's band and far above the loop's 2 kHz crossover
 xr_sense_p SHP sense_p VSS rhigh w=1u l=183.5u b=3
 xr_sense_n SHN sense_n VSS rhigh w=1u l=183.5u b=3
 xc_sense_p sense_p VSS cap_cmim w=36.5u l=36.5u
@@ -21,6 +21,7 @@ xc_sense_n sense_n VSS cap_cmim w=36.5u l=36.5u
 xm_in_a mirror sense_p tail_in VSS sg13_hv_nmos w=40u l=40u ng=4 ad=4.6p as=6p pd=44u ps=60u
 xm_in_b integrator sense_n tail_in VSS sg13_hv_nmos w=40u l=40u ng=4 ad=4.6p as=6p pd=44u ps=60u
 * mirror load, 800 um2 a device; in weak inversion its offset reaches the input one to one
+* At 6 nA its pole sits near 5 kHz, which costs the loop about 15 degrees at its crossover.
 xm_mirror_a mirror mirror AVDD AVDD sg13_hv_pmos w=20u l=40u ng=2 ad=2.3p as=4.6p pd=22u ps=44u
 xm_mirror_b integrator mirror AVDD AVDD sg13_hv_pmos w=20u l=40u ng=2 ad=2.3p as=4.6p pd=22u ps=44u
 
