@@ -57,9 +57,4 @@ xm_settle OUT SETTLE_N IN OUT sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.2p as=1.2p pd=
 * calibration capacitor, one unit of the Cf array
 xc_cal IN CAL cap_cmim w=8.165u l=8.165u
 
-* wire load estimate
-c_wire_in IN VSS 20f
-c_wire_out OUT VSS 15f
-c_wire_gate gate VSS 5f
-
 .ends csa
