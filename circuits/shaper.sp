@@ -1,6 +1,6 @@
 * THUMP differential CR-RC shaper, 24 ns
 
-.subckt shaper IN SHP SHN IBIAS SETTLE_N AVDD VSS
+.subckt shaper IN SHP SHN IBIAS SETTLE_N SERVO_A SERVO_B SERVO_MID AVDD VSS
 
 * Every npn runs with selft=0: at a few microamps it heats by less than 0.1 K, and its thermal node
 * stopped the whole-channel transient at slow with 'timestep too small'.
@@ -49,26 +49,28 @@ xm_tail1 tail1 IBIAS VSS VSS sg13_hv_nmos w=240u l=1u ng=24 ad=36p as=39.6p pd=2
 * pole-zero network, Rpz Cc = Rf Cf = 110 ns
 * Rpz is a copy of Rf (rhigh) and Cc a copy of Cf (five cmim units), so the zero tracks the csa pole
 xr_pz1a stage1_a pz1a_mid VSS rhigh w=1u l=74.1u
-xr_pz2a pz1a_mid base2_a VSS rhigh w=1u l=74.1u
-xc_pz1a stage1_a base2_a cap_cmim w=8.165u l=8.165u
-xc_pz2a stage1_a base2_a cap_cmim w=8.165u l=8.165u
-xc_pz3a stage1_a base2_a cap_cmim w=8.165u l=8.165u
-xc_pz4a stage1_a base2_a cap_cmim w=8.165u l=8.165u
-xc_pz5a stage1_a base2_a cap_cmim w=8.165u l=8.165u
+xr_pz2a pz1a_mid SERVO_A VSS rhigh w=1u l=74.1u
+xc_pz1a stage1_a SERVO_A cap_cmim w=8.165u l=8.165u
+xc_pz2a stage1_a SERVO_A cap_cmim w=8.165u l=8.165u
+xc_pz3a stage1_a SERVO_A cap_cmim w=8.165u l=8.165u
+xc_pz4a stage1_a SERVO_A cap_cmim w=8.165u l=8.165u
+xc_pz5a stage1_a SERVO_A cap_cmim w=8.165u l=8.165u
 xr_pz1b stage1_b pz1b_mid VSS rhigh w=1u l=74.1u
-xr_pz2b pz1b_mid base2_b VSS rhigh w=1u l=74.1u
-xc_pz1b stage1_b base2_b cap_cmim w=8.165u l=8.165u
-xc_pz2b stage1_b base2_b cap_cmim w=8.165u l=8.165u
-xc_pz3b stage1_b base2_b cap_cmim w=8.165u l=8.165u
-xc_pz4b stage1_b base2_b cap_cmim w=8.165u l=8.165u
-xc_pz5b stage1_b base2_b cap_cmim w=8.165u l=8.165u
+xr_pz2b pz1b_mid SERVO_B VSS rhigh w=1u l=74.1u
+xc_pz1b stage1_b SERVO_B cap_cmim w=8.165u l=8.165u
+xc_pz2b stage1_b SERVO_B cap_cmim w=8.165u l=8.165u
+xc_pz3b stage1_b SERVO_B cap_cmim w=8.165u l=8.165u
+xc_pz4b stage1_b SERVO_B cap_cmim w=8.165u l=8.165u
+xc_pz5b stage1_b SERVO_B cap_cmim w=8.165u l=8.165u
 * Rb, 2 x 26 kohm across the stage 2 inputs; Cc (Rpz || (RL + Rb)) sets the CR near 24 ns
-xr_b1 base2_a base2_mid VSS rppd w=1u l=100.4u
-xr_b2 base2_mid base2_b VSS rppd w=1u l=100.4u
+* The servo's correction enters here: SERVO_A and SERVO_B are the stage 2 inputs, SERVO_MID takes
+* its common-mode return, so the correction current moves no DC level.
+xr_b1 SERVO_A SERVO_MID VSS rppd w=1u l=100.4u
+xr_b2 SERVO_MID SERVO_B VSS rppd w=1u l=100.4u
 
 * stage 2, gain 15, integrating
-xq_2a SHN base2_a tail2 VSS npn13G2 Nx=2 selft=0
-xq_2b SHP base2_b tail2 VSS npn13G2 Nx=2 selft=0
+xq_2a SHN SERVO_A tail2 VSS npn13G2 Nx=2 selft=0
+xq_2b SHP SERVO_B tail2 VSS npn13G2 Nx=2 selft=0
 * loads 21 kohm with 1.05 pF, RC = 22 ns; the csa rise and stage 1 add the rest
 xr_load2a AVDD SHN VSS rppd w=1u l=81.1u
 xr_load2b AVDD SHP VSS rppd w=1u l=81.1u
@@ -82,8 +84,8 @@ c_wire_direct base_direct VSS 5f
 c_wire_copy base_copy VSS 5f
 c_wire_1a stage1_a VSS 10f
 c_wire_1b stage1_b VSS 10f
-c_wire_2a base2_a VSS 5f
-c_wire_2b base2_b VSS 5f
+c_wire_2a SERVO_A VSS 5f
+c_wire_2b SERVO_B VSS 5f
 c_wire_shp SHP VSS 15f
 c_wire_shn SHN VSS 15f
 
