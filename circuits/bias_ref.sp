@@ -1,6 +1,6 @@
 * bias_ref: PTAT and ZTC reference currents
 
-.subckt bias_ref IDAC ISHAPER ITHRESH IDISC ITRIM AVDD VSS
+.subckt bias_ref IDAC ISHAPER ITHRESH IDISC ITRIM ISERVO AVDD VSS
 
 * PTAT core, 2 uA a branch, I = VT ln(8) / R1
 xmp1 x1 g AVDD AVDD sg13_hv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ 2 units of 1 uA, W/L 4 a unit in moderate inversion; Vsd 0.69 V at cold
@@ -74,6 +74,7 @@ xmo1 IDAC g AVDD AVDD sg13_hv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u p
 xmo2 ISHAPER g AVDD AVDD sg13_hv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u $ 5 units, Vsd 0.59 V
 xmo3 ITHRESH g AVDD AVDD sg13_hv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u $ 5 units, Vsd 0.59 V
 xmo4 IDISC g AVDD AVDD sg13_hv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u $ 5 units, Vsd 0.59 V
+xmo6 ISERVO g AVDD AVDD sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1 unit, Vsd 0.7 V
 xmo5 ITRIM g AVDD AVDD sg13_hv_pmos w=22.18u l=2u ng=3 ad=5.323p as=5.323p pd=31.01u ps=31.01u $ P = Ia + 0.77 uA, sets the PTAT share of the ZTC sum; Vsd 0.57 V
 
 * wire load estimate
