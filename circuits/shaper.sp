@@ -79,14 +79,4 @@ xc_load2b AVDD SHP cap_cmim w=26.46u l=26.46u
 * tail, 40 uA PTAT
 xm_tail2 tail2 IBIAS VSS VSS sg13_hv_nmos w=320u l=1u ng=32 ad=48p as=50.4p pd=352u ps=376u
 
-* wire load estimate
-c_wire_direct base_direct VSS 5f
-c_wire_copy base_copy VSS 5f
-c_wire_1a stage1_a VSS 10f
-c_wire_1b stage1_b VSS 10f
-c_wire_2a SERVO_A VSS 5f
-c_wire_2b SERVO_B VSS 5f
-c_wire_shp SHP VSS 15f
-c_wire_shn SHN VSS 15f
-
 .ends shaper

@@ -31,6 +31,23 @@ CSA = {
     "filter_c": 26,                        # 4 units
 }
 
+SHAPER = {
+    "reference": ("nmosHV", 40, 1, 4),
+    "tail1": ("nmosHV", 240, 1, 24),
+    "tail2": ("nmosHV", 320, 1, 32),
+    "settle": ("pmosHV", 10, 0.45, 2),
+    "stage1": "DABBAABBAD",                # npn13G2 units, a and b, common centroid with dummies
+    "stage2": "DABBAD",
+    "series_r": 42.4,                      # rhigh, 2 segments, direct path and low-pass copy alike
+    "input_c": 40.8,                       # 4 units a path
+    "load1_r": 92.5,                       # rppd
+    "pz_r": 74.1,                          # rhigh, 2 segments a side
+    "pz_c": 8.165,                         # 5 units a side
+    "rb": 100.4,                           # rppd, one a side
+    "load2_r": 81.1,                       # rppd
+    "load2_c": 26.46,
+}
+
 # layers (number, datatype); labels use datatype 25
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
      "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0)}
@@ -93,10 +110,8 @@ class Drawing:
     def __init__(self, name):
         self.cell = library.new_cell(name)
 
-    def put(self, device, x, y, mirror=False):
-        x, y = grid(x), grid(y)
-        self.cell.add(gdstk.Reference(device, (x, y), x_reflection=mirror))
-        return x, y
+    def put(self, device, x, y, turn=0):
+        self.cell.add(gdstk.Reference(device, (grid(x), grid(y)), rotation=turn * 3.141592653589793 / 180))
 
     def box(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = map(grid, (x0, y0, x1, y1))
@@ -341,6 +356,161 @@ def csa():
     return d
 
 
+
+def npn_row(drawing, plan, x, y, collectors, bases, emitter):
+    """Kit npn13G2 units side by side, centred on x: plan is a letter a unit ('D' a dummy, tied to the emitter), collectors
+    and bases give each letter's Metal2 line height, which this draws over the row."""
+    unit, pitch = kit_npn(), 6.7
+    left = x - (len(plan) - 1) * pitch / 2
+    for n, letter in enumerate(plan):
+        here = left + n * pitch
+        drawing.put(unit, here, y)
+        if letter == "D":
+            drawing.wire("Metal1", 0.4, (here, y + 1.1), (here, y - 1.1))
+            continue
+        for strip, line in ((1.26, collectors[letter]), (-1.26, bases[letter])):
+            drawing.wire("Metal1", 0.5, (here, y + strip), (here, line))
+            drawing.via("Metal1", "Metal2", here, line)
+    right = left + (len(plan) - 1) * pitch
+    for line in (*collectors.values(), *bases.values()):
+        drawing.wire("Metal2", 0.5, (left + pitch, line), (right - pitch, line))
+    drawing.wire("Metal2", 1.5, (left, y), (right, y))
+
+
+def shaper():
+    d = Drawing("shaper")
+    axis = 104
+
+    # input: direct path (bypass caps, series resistor) beside its low-pass copy
+    size = SHAPER["input_c"]
+    pitch = size + 3.2
+    capacitors(d, size, pitch, axis - 7 - size - pitch, 0, ["CC", "CC"], {"C": "base_direct"}, {"C": "IN"})
+    capacitors(d, size, pitch, axis + 7, 0, ["CC", "CC"], {"C": "base_copy"}, {"C": "VSS"})
+    inputs = resistors(d, "rhigh", 1, SHAPER["series_r"], 4, axis - 5.7, 20, 2.5)
+    inputs = [inputs[0], inputs[1], inputs[2], inputs[3]]
+    d.wire("Metal1", 0.26, inputs[0][0], inputs[1][0])
+    d.wire("Metal1", 0.26, inputs[2][0], inputs[3][0])
+    d.wire("Metal1", 0.26, inputs[1][1], inputs[2][1])
+    into = (axis, inputs[1][1][1])
+    d.via("Metal1", "Metal5", *into)
+    d.wire("Metal5", 0.7, into, (axis - 9, into[1]))
+    direct, copy = (inputs[0][1][0], 70), (inputs[3][1][0], 70)
+    for (x, y), towards in ((direct, axis - 7 - 3), (copy, axis + 7 + 3)):
+        d.via("Metal1", "TopMetal1", x, y)
+        d.wire("TopMetal1", 1.64, (x, y), (towards, y))
+        d.wire("Metal1", 0.26, (x, inputs[0][1][1]), (x, y))
+    copy_ground = (axis + 37, 80)
+    d.via("Metal3", "Metal5", *copy_ground)
+
+    # settle switches, one n-well on IN
+    ys = 90
+    settle_direct = Mos(d, *SHAPER["settle"], axis - 5, ys)
+    settle_copy = Mos(d, *SHAPER["settle"], axis + 3.3, ys)
+    tap(d, "ntap1", axis - 0.5, ys, 1, settle_direct.height)
+    d.box("NWell", axis - 7, ys - 2.5, axis + 7.3, settle_direct.top + 1.2)
+    d.box("ThickGateOx", axis - 7, ys - 2.5, axis + 7.3, settle_direct.top + 1.2)
+    for one, (x, y) in ((settle_direct, direct), (settle_copy, copy)):
+        one.sources(ys - 1.1)
+        one.drains(ys + 2.5)
+        d.wire("Metal1", 0.5, (one.stripes[0], ys - 1.1), (x, ys - 1.1))
+        d.via("Metal1", "Metal3", x, ys - 1.1)
+    d.wire("Metal2", 0.5, (settle_direct.stripes[1], ys + 2.5), (settle_copy.stripes[1], ys + 2.5))
+    d.via("Metal1", "Metal2", axis, ys + 2.5)
+    d.wire("Metal2", 0.5, (axis, ys + 2.5), into)
+    settle_n = settle_direct.top + 2
+    for one in (settle_direct, settle_copy):
+        d.wire("Metal1", 0.5, one.gate, (one.gate[0], settle_n))
+        d.via("Metal1", "Metal2", one.gate[0], settle_n)
+    d.wire("Metal2", 0.5, (settle_direct.gate[0], settle_n), (settle_copy.gate[0], settle_n))
+
+    # stage 1 and stage 2 pairs, common centroid about the axis
+    y1, y2 = 108, 124
+    npn_row(d, SHAPER["stage1"], axis, y1, {"A": y1 + 3, "B": y1 + 4.2}, {"A": y1 - 3, "B": y1 - 4.2}, "tail1")
+    npn_row(d, SHAPER["stage2"], axis, y2, {"A": y2 + 3, "B": y2 + 4.2}, {"A": y2 - 3, "B": y2 - 4.2}, "tail2")
+    for (x, _), line in ((direct, y1 - 3), (copy, y1 - 4.2)):
+        d.via("Metal2", "Metal3", x, line)
+        d.wire("Metal3", 0.5, (x, 70), (x, line))
+
+    # tails and the bias mirror, over one substrate tie
+    yt = 150
+    tail1 = Mos(d, *SHAPER["tail1"], axis - 44.4, yt)
+    reference = Mos(d, *SHAPER["reference"], tail1.right + 3, yt)
+    tail2 = Mos(d, *SHAPER["tail2"], reference.right + 3, yt)
+    tap(d, "ptap1", tail1.left, yt - 2.3, tail2.right - tail1.left, 1)
+    for one in (tail1, reference, tail2):
+        one.sources(yt - 1.1)
+    d.wire("Metal1", 0.3, tail1.gate, tail2.gate)
+    reference.drains(yt + 5)
+    d.wire("Metal1", 0.2, reference.gate, (reference.stripes[1], reference.gate[1]), (reference.stripes[1], reference.top - 0.3))
+    for one, x, y in ((tail1, axis - 29, y1), (tail2, axis + 11, y2)):
+        one.drains(yt + 5, 4)
+        d.via("Metal2", "Metal3", x, yt + 5)
+        d.via("Metal2", "Metal3", x, y)
+        d.wire("Metal3", 0.5, (x, yt + 5), (x, y))
+    ground = (axis + 37, yt - 1.8)
+    d.via("Metal1", "Metal3", *ground)
+    d.wire("Metal3", 0.5, ground, copy_ground)
+
+    # the two sides, mirror images about the axis: loads, pole-zero network, Rb
+    avdd, rb_y = 196, 190
+    rb = pcell("rppd", w=1.0, l=float(SHAPER["rb"]))
+    d.put(rb, axis - 1.5, rb_y, 90)
+    d.put(rb, axis + 1.5, rb_y + 1, -90)
+    d.wire("Metal1", 0.26, (axis - 1.22, rb_y + 0.5), (axis + 1.22, rb_y + 0.5))
+    for sign, stage1, servo, out in ((-1, y1 + 3, y2 - 3, y2 + 3), (1, y1 + 4.2, y2 - 4.2, y2 + 4.2)):
+        def at(x):
+            return x if sign < 0 else 2 * axis - x
+
+        def left(x, width):
+            return x if sign < 0 else 2 * axis - x - width
+
+        # Cc, five units in a column
+        unit = SHAPER["pz_c"]
+        capacitors(d, unit, 11, left(2, unit), 98, ["C"] * 5, {"C": "stage1"}, {"C": "servo"})
+        d.wire("TopMetal1", 1.64, (at(6), stage1), (at(13.5), stage1))
+        d.via("Metal2", "TopMetal1", at(13.5), stage1)
+        d.via("Metal2", "Metal5", at(6), servo)
+        # resistors: load 2, load 1 and Rpz, Rpz; trunks in Metal3 over them
+        ends = [resistors(d, kind, 1, length, 1, left(x, 1), 92, 0)[0] for kind, length, x in
+                (("rppd", SHAPER["load2_r"], 20), ("rppd", SHAPER["load1_r"], 22.5), ("rhigh", SHAPER["pz_r"], 25),
+                 ("rhigh", SHAPER["pz_r"], 27.5))]
+        d.wire("Metal1", 0.26, ends[1][0], ends[2][0])
+        d.wire("Metal1", 0.26, ends[2][1], ends[3][1])
+        for (bottom, _), line in ((ends[0], out), (ends[1], stage1), (ends[3], servo)):
+            d.via("Metal1", "Metal3", *bottom)
+            d.via("Metal2", "Metal3", bottom[0], line)
+            d.wire("Metal3", 0.5, bottom, (bottom[0], line))
+        for _, top in ends[:2]:
+            d.via("Metal1", "Metal3", *top)
+            d.via("Metal2", "Metal3", top[0], avdd)
+            d.wire("Metal3", 0.5, top, (top[0], avdd))
+        far = (at(axis - 1.5 - SHAPER["rb"] - 0.28), rb_y + 0.5)
+        d.via("Metal1", "Metal2", *far, 2, 1)
+        d.wire("Metal2", 0.5, far, (ends[3][0][0], far[1]))
+        d.via("Metal2", "Metal3", ends[3][0][0], far[1])
+        d.wire("Metal3", 0.5, (ends[3][0][0], servo), (ends[3][0][0], far[1]))
+        # stage 2 load capacitor
+        load_c = SHAPER["load2_c"]
+        capacitors(d, load_c, 0, left(36, load_c), 115, ["C"], {"C": "AVDD"}, {"C": "out"})
+        d.via("Metal2", "Metal5", at(40), out)
+        lid = (at(36 + load_c / 2), 115 + load_c + 3)
+        d.wire("TopMetal1", 1.64, (lid[0], 115 + load_c / 2), lid)
+        d.via("Metal2", "TopMetal1", *lid)
+        d.via("Metal2", "Metal3", lid[0], avdd)
+        d.wire("Metal3", 0.5, lid, (lid[0], avdd))
+        # lines from the pairs out to this side
+        for line, end in ((stage1, 13.5), (servo, 6), (out, 20)):
+            d.wire("Metal2", 0.5, (at(end), line), (axis, line))
+    d.wire("Metal2", 1, (2, avdd), (2 * axis - 2, avdd))
+
+    for text, layer, x, y in (("IN", "Metal2", axis, ys), ("SHP", "Metal2", axis, y2 + 4.2), ("SHN", "Metal2", axis, y2 + 3),
+                              ("IBIAS", "Metal1", *reference.gate), ("SETTLE_N", "Metal2", axis, settle_n),
+                              ("SERVO_A", "Metal2", axis, y2 - 3), ("SERVO_B", "Metal2", axis, y2 - 4.2),
+                              ("SERVO_MID", "Metal1", axis, rb_y + 0.5), ("AVDD", "Metal2", axis, avdd), ("VSS", "Metal1", *ground)):
+        d.label(text, layer, x, y)
+    return d
+
+
 def write(drawing):
     one = gdstk.Library("core")
     one.add(drawing.cell, *drawing.cell.dependencies(True))
@@ -348,5 +518,5 @@ def write(drawing):
 
 
 if __name__ == "__main__":
-    for draw in (csa,):
+    for draw in (csa, shaper):
         write(draw())
