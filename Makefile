@@ -5,8 +5,10 @@ CORNERS := tt slow cold fast
 PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CONFIG := signoff/thump.toml
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS := build/layout/csa.gds build/layout/shaper.gds
 
-.PHONY: all rtl tables sim noise-bias check kit corner
+.PHONY: all rtl tables sim noise-bias check kit corner layout extract
 
 all: rtl
 
@@ -35,3 +37,15 @@ sim: corner kit rtl
 check: kit rtl
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+
+# the drawn core: gdstk script, then the kit's DRC and the match
+layout: kit
+	$(LAYOUT_PYTHON) layout/core.py
+	signoff run signoff/core.toml --only drc,lvs
+
+$(CORE_GDS) &: layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py
+
+extract: corner kit $(CORE_GDS)
+	signoff extract signoff/core.toml csa shaper
+	signoff sim signoff/core.toml core_gain --corner $(CORNER)

@@ -514,9 +514,32 @@ def shaper():
 def write(drawing):
     one = gdstk.Library("core")
     one.add(drawing.cell, *drawing.cell.dependencies(True))
-    one.write_gds(str(OUT / f"{drawing.cell.name}.gds"))
+    path = OUT / f"{drawing.cell.name}.gds"
+    one.write_gds(str(path))
+    return path
+
+
+def picture(gds, png):
+    """A PNG of one cell in the kit's layer colours, by KLayout."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "false")):
+        view.set_config(key, value)
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(KIT / "libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 900, 800)
 
 
 if __name__ == "__main__":
+    import argparse
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--png", metavar="FOLDER", help="also draw FOLDER/CELL_layout.png of each cell")
+    args = parser.parse_args()
     for draw in (csa, shaper):
-        write(draw())
+        gds = write(draw())
+        if args.png:
+            picture(gds, Path(args.png) / f"{gds.stem}_layout.png")
