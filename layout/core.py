@@ -386,8 +386,7 @@ def shaper():
     pitch = size + 3.2
     capacitors(d, size, pitch, axis - 7 - size - pitch, 0, ["CC", "CC"], {"C": "base_direct"}, {"C": "IN"})
     capacitors(d, size, pitch, axis + 7, 0, ["CC", "CC"], {"C": "base_copy"}, {"C": "VSS"})
-    inputs = resistors(d, "rhigh", 1, SHAPER["series_r"], 4, axis - 5.7, 20, 2.5)
-    inputs = [inputs[0], inputs[1], inputs[2], inputs[3]]
+    inputs = resistors(d, "rhigh", 1, SHAPER["series_r"], 4, axis - 5.7, 62.4 - SHAPER["series_r"], 2.5)
     d.wire("Metal1", 0.26, inputs[0][0], inputs[1][0])
     d.wire("Metal1", 0.26, inputs[2][0], inputs[3][0])
     d.wire("Metal1", 0.26, inputs[1][1], inputs[2][1])
