@@ -1,6 +1,7 @@
 """Layout of the core cells csa and shaper on IHP SG13G2, from the kit's devices."""
 
 import hashlib
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import gdstk
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 os.environ.setdefault("KLAYOUT_PATH", str(KIT / "libs.tech/klayout"))
-sys.path += [os.environ["KLAYOUT_PATH"] + "/python", os.environ["KLAYOUT_PATH"] + "/python/pycell4klayout-api/source/python"]
+sys.path += [os.environ["KLAYOUT_PATH"] + folder for folder in ("/python", "/python/pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402, F401  (registers SG13_dev)
 
@@ -49,9 +50,8 @@ SHAPER = {
 }
 
 # layers (number, datatype); labels use datatype 25
-L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+L = {"GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+     "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
 
 library = gdstk.Library("core")
 devices = {}
@@ -61,7 +61,7 @@ devices = {}
 
 def pcell(kind, **params):
     """One KLayout PCell of SG13_dev, generated into build/layout/devices and read back."""
-    params = {key: f"{value:g}u" if isinstance(value, float) or key in "wl" else value for key, value in params.items()}
+    params = {key: f"{value:g}u" if isinstance(value, float) else value for key, value in params.items()}
     name = kind + "_" + hashlib.sha1(repr(sorted(params.items())).encode()).hexdigest()[:8]
     if name not in devices:
         path = OUT / "devices" / f"{name}.gds"
@@ -96,8 +96,8 @@ def via(bottom, top, rows=2, columns=2):
 
 def boxes(cell, layer):
     """Bounding boxes of a device's shapes on one layer, sorted left to right."""
-    return sorted((polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == L[layer]),
-                  key=lambda box: (box[0][0], box[0][1]))
+    found = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == L[layer]]
+    return sorted(found, key=lambda box: (box[0][0], box[0][1]))
 
 
 # drawing
@@ -111,7 +111,7 @@ class Drawing:
         self.cell = library.new_cell(name)
 
     def put(self, device, x, y, turn=0):
-        self.cell.add(gdstk.Reference(device, (grid(x), grid(y)), rotation=turn * 3.141592653589793 / 180))
+        self.cell.add(gdstk.Reference(device, (grid(x), grid(y)), rotation=math.radians(turn)))
 
     def box(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = map(grid, (x0, y0, x1, y1))
@@ -160,24 +160,19 @@ class Mos:
 
 
 def capacitors(drawing, size, pitch, x, y, plan, tops, bottoms):
-    """An array of equal cmim units: plan is rows of letters from the top, tops and bottoms give each letter's plates'
-    nets. Neighbours with a plate on the same net are strapped (TopMetal1 over, Metal5 under). Returns {letter: [origins]}."""
-    unit, found = pcell("cmim", w=float(size), l=float(size)), {}
-    for row, letters in enumerate(reversed(plan)):
+    """An array of equal cmim units from (x, y): plan is rows of letters from the top, tops and bottoms give each
+    letter's plate nets. Neighbours with a plate on the same net are strapped, TopMetal1 over and Metal5 under."""
+    unit, rows = pcell("cmim", w=float(size), l=float(size)), plan[::-1]
+    for row, letters in enumerate(rows):
         for column, letter in enumerate(letters):
-            here = (x + column * pitch, y + row * pitch)
-            drawing.put(unit, *here)
-            found.setdefault(letter, []).append(here)
-            for other, (dx, dy) in ((letters[column + 1] if column + 1 < len(letters) else None, (pitch, 0)),
-                                    (plan[-row - 2][column] if row + 1 < len(plan) else None, (0, pitch))):
-                if other is None:
-                    continue
+            drawing.put(unit, x + column * pitch, y + row * pitch)
+            middle = (x + column * pitch + size / 2, y + row * pitch + size / 2)
+            neighbours = [(letters[column + 1], (middle[0] + pitch, middle[1]))] if column + 1 < len(letters) else []
+            neighbours += [(rows[row + 1][column], (middle[0], middle[1] + pitch))] if row + 1 < len(rows) else []
+            for other, there in neighbours:
                 for nets, layer, width in ((tops, "TopMetal1", 3), (bottoms, "Metal5", 2)):
                     if nets[letter] == nets[other]:
-                        middle = size / 2
-                        drawing.wire(layer, width, (here[0] + middle, here[1] + middle), (here[0] + middle + dx, here[1] + middle + dy))
-    return found
-
+                        drawing.wire(layer, width, middle, there)
 
 
 def resistors(drawing, kind, width, length, count, x, y, pitch):
@@ -214,23 +209,23 @@ def csa():
     in_plates = (2 * pitch + u / 2, pitch + u + gap)            # between Ccal and the Cf unit above it
     d.via("Metal4", "TopMetal1", *in_plates)
     out_plates = (3 * pitch + u / 2, 2 * pitch + u - 0.5)
-    d.via("Metal4", "Metal5", *out_plates, 2, 2)
+    d.via("Metal4", "Metal5", *out_plates)
     cal_plate = (2 * pitch + 1.5, pitch + 1)
-    d.via("Metal2", "Metal5", *cal_plate, 2, 2)
+    d.via("Metal2", "Metal5", *cal_plate)
     dummies = (u + gap, 3 * pitch + u / 2)
     d.via("Metal5", "TopMetal1", *dummies)
-    d.via("Metal1", "Metal5", u / 2, 2 * pitch - gap, 2, 2)
+    d.via("Metal1", "Metal5", u / 2, 2 * pitch - gap)
     d.wire("Metal1", 1, (u / 2, 2 * pitch - gap), (-3.5, 2 * pitch - gap))
 
     # input transistor above the array, base towards it
     npn = pcell("npn13G2", Nx=CSA["input_emitters"])
-    nx, ny = 2 * pitch + u / 2 - 8.325, 4 * pitch + 5
+    nx, ny = in_plates[0] - (CSA["input_emitters"] - 1) * 1.85 / 2, 4 * pitch + 5
     d.put(npn, nx, ny)
-    base, collector = (in_plates[0], ny - 2.0), (nx + 16, ny + 2.2)
-    d.via("Metal1", "Metal4", *base, 2, 2)
+    base, collector = (in_plates[0], ny - 2.0), (nx + 16, ny + 2.2)          # on the base and collector strips
+    d.via("Metal1", "Metal4", *base)
     d.wire("Metal1", 0.7, base, (base[0], ny - 1.1))
     d.wire("Metal4", 0.6, in_plates, base)
-    d.via("Metal1", "Metal4", *collector, 2, 2)
+    d.via("Metal1", "Metal4", *collector)
     d.wire("Metal1", 0.7, collector, (collector[0], ny + 1.3))
     d.wire("Metal4", 0.6, out_plates, (out_plates[0], collector[1]), collector)
     emitter = (nx - 6, ny)
@@ -349,17 +344,17 @@ def csa():
     d.wire("Metal3", 0.5, (59.5, vss_wire), (59.5, top - 2.2))
     d.wire("Metal2", 0.5, cal_plate, (cal_plate[0], -3))
 
-    for text, layer, x, y in (("IN", "Metal4", *base), ("OUT", "Metal2", collector[0], out_wire), ("CAL", "Metal2", cal_plate[0], -3),
-                              ("IBIAS", "Metal2", diode.stripes[-1], ibias), ("SETTLE_N", "Metal2", settle.gate[0], settle_n),
-                              ("AVDD", "Metal1", avdd, top - 1.1), ("VSS", "Metal2", vss[0], 0)):
+    for text, layer, x, y in (("IN", "Metal4", *base), ("OUT", "Metal2", collector[0], out_wire),
+                              ("CAL", "Metal2", cal_plate[0], -3), ("IBIAS", "Metal2", diode.stripes[-1], ibias),
+                              ("SETTLE_N", "Metal2", settle.gate[0], settle_n), ("AVDD", "Metal1", avdd, top - 1.1),
+                              ("VSS", "Metal2", vss[0], 0)):
         d.label(text, layer, x, y)
     return d
 
 
-
-def npn_row(drawing, plan, x, y, collectors, bases, emitter):
-    """Kit npn13G2 units side by side, centred on x: plan is a letter a unit ('D' a dummy, tied to the emitter), collectors
-    and bases give each letter's Metal2 line height, which this draws over the row."""
+def npn_row(drawing, plan, x, y, collectors, bases):
+    """Kit npn13G2 units side by side, centred on x, with one emitter bar: plan is a letter a unit ('D' a dummy, its
+    collector and base tied to its emitter), collectors and bases give each letter's Metal2 line, drawn over the row."""
     unit, pitch = kit_npn(), 6.7
     left = x - (len(plan) - 1) * pitch / 2
     for n, letter in enumerate(plan):
@@ -386,6 +381,7 @@ def shaper():
     pitch = size + 3.2
     capacitors(d, size, pitch, axis - 7 - size - pitch, 0, ["CC", "CC"], {"C": "base_direct"}, {"C": "IN"})
     capacitors(d, size, pitch, axis + 7, 0, ["CC", "CC"], {"C": "base_copy"}, {"C": "VSS"})
+    # series and low-pass resistors between the two, IN ends inside, base ends outside
     inputs = resistors(d, "rhigh", 1, SHAPER["series_r"], 4, axis - 5.7, 62.4 - SHAPER["series_r"], 2.5)
     d.wire("Metal1", 0.26, inputs[0][0], inputs[1][0])
     d.wire("Metal1", 0.26, inputs[2][0], inputs[3][0])
@@ -424,8 +420,8 @@ def shaper():
 
     # stage 1 and stage 2 pairs, common centroid about the axis
     y1, y2 = 108, 124
-    npn_row(d, SHAPER["stage1"], axis, y1, {"A": y1 + 3, "B": y1 + 4.2}, {"A": y1 - 3, "B": y1 - 4.2}, "tail1")
-    npn_row(d, SHAPER["stage2"], axis, y2, {"A": y2 + 3, "B": y2 + 4.2}, {"A": y2 - 3, "B": y2 - 4.2}, "tail2")
+    npn_row(d, SHAPER["stage1"], axis, y1, {"A": y1 + 3, "B": y1 + 4.2}, {"A": y1 - 3, "B": y1 - 4.2})
+    npn_row(d, SHAPER["stage2"], axis, y2, {"A": y2 + 3, "B": y2 + 4.2}, {"A": y2 - 3, "B": y2 - 4.2})
     for (x, _), line in ((direct, y1 - 3), (copy, y1 - 4.2)):
         d.via("Metal2", "Metal3", x, line)
         d.wire("Metal3", 0.5, (x, 70), (x, line))
@@ -440,7 +436,8 @@ def shaper():
         one.sources(yt - 1.1)
     d.wire("Metal1", 0.3, tail1.gate, tail2.gate)
     reference.drains(yt + 5)
-    d.wire("Metal1", 0.2, reference.gate, (reference.stripes[1], reference.gate[1]), (reference.stripes[1], reference.top - 0.3))
+    diode = reference.stripes[1]
+    d.wire("Metal1", 0.2, reference.gate, (diode, reference.gate[1]), (diode, reference.top - 0.3))
     for one, x, y in ((tail1, axis - 29, y1), (tail2, axis + 11, y2)):
         one.drains(yt + 5, 4)
         d.via("Metal2", "Metal3", x, yt + 5)
@@ -502,10 +499,11 @@ def shaper():
             d.wire("Metal2", 0.5, (at(end), line), (axis, line))
     d.wire("Metal2", 1, (2, avdd), (2 * axis - 2, avdd))
 
-    for text, layer, x, y in (("IN", "Metal2", axis, ys), ("SHP", "Metal2", axis, y2 + 4.2), ("SHN", "Metal2", axis, y2 + 3),
-                              ("IBIAS", "Metal1", *reference.gate), ("SETTLE_N", "Metal2", axis, settle_n),
-                              ("SERVO_A", "Metal2", axis, y2 - 3), ("SERVO_B", "Metal2", axis, y2 - 4.2),
-                              ("SERVO_MID", "Metal1", axis, rb_y + 0.5), ("AVDD", "Metal2", axis, avdd), ("VSS", "Metal1", *ground)):
+    for text, layer, x, y in (("IN", "Metal2", axis, ys), ("SHP", "Metal2", axis, y2 + 4.2),
+                              ("SHN", "Metal2", axis, y2 + 3), ("IBIAS", "Metal1", *reference.gate),
+                              ("SETTLE_N", "Metal2", axis, settle_n), ("SERVO_A", "Metal2", axis, y2 - 3),
+                              ("SERVO_B", "Metal2", axis, y2 - 4.2), ("SERVO_MID", "Metal1", axis, rb_y + 0.5),
+                              ("AVDD", "Metal2", axis, avdd), ("VSS", "Metal1", *ground)):
         d.label(text, layer, x, y)
     return d
 
