@@ -31,12 +31,12 @@ corner:
 noise-bias: kit
 	$(PYTHON) -m thump.noise_bias build/noise_bias doc
 
-sim: corner kit rtl
+sim: corner kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
-check: kit rtl
+check: kit rtl $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; signoff run signoff/core.toml || status=$$?; signoff run $(CONFIG) || status=$$?; exit $$status
 
 # the drawn core: gdstk script, then the kit's DRC and the match
 layout: kit

@@ -11,8 +11,7 @@ r_leak_shot implant 0 103meg
 op
 * csa load headroom
 let load_vsd_mv = (v(avdd) - v(x_channel.csa_out)) * 1000
-let load_vdsat_mv = @n.x_channel.xcsa.xm_load.nsg13_hv_pmos[vdss] * 1000
-print load_vsd_mv load_vdsat_mv
+print load_vsd_mv
 noise v(shp, shn) v_cal dec 20 1k 10g 1
 setplot noise1
 wrdata onoise.txt onoise_spectrum
