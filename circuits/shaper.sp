@@ -72,8 +72,8 @@ xq_2b SHP base2_b tail2 VSS npn13G2 Nx=2 selft=0
 * loads 21 kohm with 1.05 pF, RC = 22 ns; the csa rise and stage 1 add the rest
 xr_load2a AVDD SHN VSS rppd w=1u l=81.1u
 xr_load2b AVDD SHP VSS rppd w=1u l=81.1u
-xc_load2a AVDD SHN cap_cmim w=26.46u l=26.46u
-xc_load2b AVDD SHP cap_cmim w=26.46u l=26.46u
+xc_load2a AVDD SHN cap_cmim w=24.2u l=24.2u $ 0.88 pF; the thresh_amp gates make up the rest of the 1.05 pF
+xc_load2b AVDD SHP cap_cmim w=24.2u l=24.2u $ 0.88 pF; the thresh_amp gates make up the rest of the 1.05 pF
 * tail, 40 uA PTAT
 xm_tail2 tail2 IBIAS VSS VSS sg13_hv_nmos w=320u l=1u ng=32 ad=48p as=50.4p pd=352u ps=376u
 

@@ -4,8 +4,8 @@
 
 * reference
 * Every current source is built from one finger, W 1u L 20u, which carries I_u / 2.
-* The reference holds 19 of them, so I_u = 2 x 2 uA / 19 = 0.21 uA.
-xmr IREF IREF VSS VSS sg13_hv_nmos w=19u l=20u ng=19 ad=3.76p as=3.76p pd=27.52u ps=27.52u $ 19 fingers at 0.105 uA; Vgs 0.78 to 0.88 V
+* The reference holds 20 of them, so I_u = 2 x 2 uA / 20 = 0.20 uA.
+xmr IREF IREF VSS VSS sg13_hv_nmos w=20u l=20u ng=20 ad=3.8p as=4.1p pd=27.6u ps=30.2u $ 20 fingers at 0.1 uA; Vgs 0.78 to 0.88 V
 
 * cells
 * A cell is a source (xc), two core switches (xsp to OUTP, xsn to OUTN) and two
