@@ -8,13 +8,13 @@ xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=60u l=15u ng=6 ad=11.4p as=14.4p pd=62
 
 * signal pair
 * 100 um2 a device for 0.7 mV of Vth sigma; with the source following, it adds 0.17 pF to SHP and SHN.
-* W/L 64 holds Vgs to 0.69 to 0.78 V with body effect, where a square device of that area needs 1.0 V.
+* W/L 64 holds Vgs to 0.69 to 0.78 V with body effect, where a square device of that area needs more than 1 V.
 xm_signal_a drain_n SHP signal_a VSS sg13_hv_nmos w=80u l=1.25u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
 xm_signal_b drain_p SHN signal_b VSS sg13_hv_nmos w=80u l=1.25u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
 * 2 x 6.3 kohm between the sources carries no DC; with 1/gm near 7 kohm the gm stays within 7 % to 100 mV
 xr_signal_a signal_a signal_mid VSS rppd w=1u l=24u
 xr_signal_b signal_mid signal_b VSS rppd w=1u l=24u
-* sources, 10 uA each; 1800 um2 so their mismatch adds 0.15 mV a pair, saturated at 0.2 V
+* sources, 10 uA each; 1800 um2 holds their mismatch near 0.2 mV a pair, saturated from 0.2 V
 xm_source_signal_a signal_a IBIAS VSS VSS sg13_hv_nmos w=120u l=15u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
 xm_source_signal_b signal_b IBIAS VSS VSS sg13_hv_nmos w=120u l=15u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
 
