@@ -71,11 +71,12 @@ xr_b2 SERVO_MID SERVO_B VSS rppd w=1u l=100.4u
 * stage 2, gain 15, integrating
 xq_2a SHN SERVO_A tail2 VSS npn13G2 Nx=2 selft=0
 xq_2b SHP SERVO_B tail2 VSS npn13G2 Nx=2 selft=0
-* loads 21 kohm with 1.05 pF, RC = 22 ns; the csa rise and stage 1 add the rest
+* loads 21 kohm with 0.69 pF of cmim; the thresh_amp gates, the servo's sense resistors and the
+* drawn wiring bring the node to about 1 pF, RC near 22 ns; the csa rise and stage 1 add the rest
 xr_load2a AVDD SHN VSS rppd w=1u l=81.1u
 xr_load2b AVDD SHP VSS rppd w=1u l=81.1u
-xc_load2a AVDD SHN cap_cmim w=24.2u l=24.2u $ 0.88 pF; the thresh_amp gates make up the rest of the 1.05 pF
-xc_load2b AVDD SHP cap_cmim w=24.2u l=24.2u $ 0.88 pF; the thresh_amp gates make up the rest of the 1.05 pF
+xc_load2a AVDD SHN cap_cmim w=21.5u l=21.5u
+xc_load2b AVDD SHP cap_cmim w=21.5u l=21.5u
 * tail, 40 uA PTAT
 xm_tail2 tail2 IBIAS VSS VSS sg13_hv_nmos w=320u l=1u ng=32 ad=48p as=50.4p pd=352u ps=376u
 

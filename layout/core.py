@@ -46,7 +46,7 @@ SHAPER = {
     "pz_c": 8.165,                         # 5 units a side
     "rb": 100.4,                           # rppd, one a side
     "load2_r": 81.1,                       # rppd
-    "load2_c": 26.46,
+    "load2_c": 21.5,
 }
 
 # layers (number, datatype); labels use datatype 25
