@@ -55,6 +55,7 @@ xr_f2 rf_mid IN VSS rhigh w=1u l=74.1u
 xm_settle OUT SETTLE_N IN OUT sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * calibration capacitor, one unit of the Cf array
-xc_cal IN CAL cap_cmim w=8.165u l=8.165u
+* top plate on CAL, so the bottom plate's stray to the substrate sits on IN, not on the calibration input
+xc_cal CAL IN cap_cmim w=8.165u l=8.165u
 
 .ends csa

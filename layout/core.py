@@ -26,6 +26,7 @@ CSA = {
     "inverter_n": ("nmosHV", 1, 0.45, 1),
     "settle": ("pmosHV", 4, 0.45, 1),
     "cf_unit": 8.165,                      # Cf = 5 units, Ccal = 1 unit
+    "cf_pitch": 12,                        # room for the via between Ccal and the Cf unit below it
     "rf": 74.1,                            # rhigh, 1 um wide, 2 segments
     "filter_r": 2 * 349,                   # rhigh, 1 um wide, drawn in filter_segments
     "filter_segments": 20,
@@ -161,18 +162,22 @@ class Mos:
 
 def capacitors(drawing, size, pitch, x, y, plan, tops, bottoms):
     """An array of equal cmim units from (x, y): plan is rows of letters from the top, tops and bottoms give each
-    letter's plate nets. Neighbours with a plate on the same net are strapped, TopMetal1 over and Metal5 under."""
+    letter's plate nets. Neighbours with a plate on the same net are strapped, TopMetal1 over and Metal5 under.
+    Where a unit's two plates are on different nets, its straps run a quarter unit either side of its middle, so
+    that they do not overlap."""
     unit, rows = pcell("cmim", w=float(size), l=float(size)), plan[::-1]
     for row, letters in enumerate(rows):
         for column, letter in enumerate(letters):
             drawing.put(unit, x + column * pitch, y + row * pitch)
             middle = (x + column * pitch + size / 2, y + row * pitch + size / 2)
-            neighbours = [(letters[column + 1], (middle[0] + pitch, middle[1]))] if column + 1 < len(letters) else []
-            neighbours += [(rows[row + 1][column], (middle[0], middle[1] + pitch))] if row + 1 < len(rows) else []
-            for other, there in neighbours:
-                for nets, layer, width in ((tops, "TopMetal1", 3), (bottoms, "Metal5", 2)):
+            shift = 0 if tops[letter] == bottoms[letter] else size / 4
+            neighbours = [(letters[column + 1], (pitch, 0), (0, shift))] if column + 1 < len(letters) else []
+            neighbours += [(rows[row + 1][column], (0, pitch), (shift, 0))] if row + 1 < len(rows) else []
+            for other, (dx, dy), (sx, sy) in neighbours:
+                for nets, layer, width, side in ((tops, "TopMetal1", 1.64, 1), (bottoms, "Metal5", 1, -1)):
                     if nets[letter] == nets[other]:
-                        drawing.wire(layer, width, middle, there)
+                        start = (middle[0] + side * sx, middle[1] + side * sy)
+                        drawing.wire(layer, width, start, (start[0] + dx, start[1] + dy))
 
 
 def resistors(drawing, kind, width, length, count, x, y, pitch):
@@ -201,17 +206,25 @@ def tap(drawing, kind, x, y, width, length):
 
 def csa():
     d = Drawing("csa")
-    u, pitch = CSA["cf_unit"], 11
+    u, pitch = CSA["cf_unit"], CSA["cf_pitch"]
     # Cf and Ccal, one array with a ring of dummies
-    capacitors(d, u, pitch, 0, 0, ["DDDDD", "DFFFD", "DFCFD", "DDDDD"],
-               {"D": "VSS", "F": "IN", "C": "IN"}, {"D": "VSS", "F": "OUT", "C": "CAL"})
+    # the dummy above Ccal has both plates on IN, so that Ccal's top plate sees only IN around it
+    capacitors(d, u, pitch, 0, 0, ["DDIDD", "DFCFD", "DFFFD", "DDDDD"],
+               {"D": "VSS", "I": "IN", "F": "IN", "C": "CAL"}, {"D": "VSS", "I": "IN", "F": "OUT", "C": "IN"})
     gap = (pitch - u) / 2
-    in_plates = (2 * pitch + u / 2, pitch + u + gap)            # between Ccal and the Cf unit above it
+    # Cf's top plates meet Ccal's bottom plate in one via below Ccal, and IN leaves it upwards in Metal4
+    in_column = 2 * pitch + u / 2
+    in_plates = (in_column, 2 * pitch - 2.4)
+    d.wire("TopMetal1", 1.64, (in_column, pitch + u / 2), in_plates)
+    d.wire("Metal5", 0.62, in_plates, (in_column, 2 * pitch))
     d.via("Metal4", "TopMetal1", *in_plates)
+    # the IN dummy's top plate
+    in_dummy = (in_column, 3 * pitch + u + 1.5)
+    d.wire("TopMetal1", 1.64, (in_column, 3 * pitch + u / 2), in_dummy)
+    d.via("Metal4", "TopMetal1", *in_dummy)
     out_plates = (3 * pitch + u / 2, 2 * pitch + u - 0.5)
     d.via("Metal4", "Metal5", *out_plates)
-    cal_plate = (2 * pitch + 1.5, pitch + 1)
-    d.via("Metal2", "Metal5", *cal_plate)
+    cal_plate = (in_column, 2 * pitch + u / 2)
     dummies = (u + gap, 3 * pitch + u / 2)
     d.via("Metal5", "TopMetal1", *dummies)
     d.via("Metal1", "Metal5", u / 2, 2 * pitch - gap)
@@ -219,9 +232,9 @@ def csa():
 
     # input transistor above the array, base towards it
     npn = pcell("npn13G2", Nx=CSA["input_emitters"])
-    nx, ny = in_plates[0] - (CSA["input_emitters"] - 1) * 1.85 / 2, 4 * pitch + 5
+    nx, ny = in_column - (CSA["input_emitters"] - 1) * 1.85 / 2, 4 * pitch + 5
     d.put(npn, nx, ny)
-    base, collector = (in_plates[0], ny - 2.0), (nx + 16, ny + 2.2)          # on the base and collector strips
+    base, collector = (in_column, ny - 2.0), (nx + 16, ny + 2.2)          # on the base and collector strips
     d.via("Metal1", "Metal4", *base)
     d.wire("Metal1", 0.7, base, (base[0], ny - 1.1))
     d.wire("Metal4", 0.6, in_plates, base)
@@ -271,16 +284,17 @@ def csa():
     inverter_p.drains(top + 0.25, 1)
 
     # settle switch across Rf, in its own n-well on OUT
-    settle = Mos(d, *CSA["settle"], 41, ny - 2)
-    d.box("NWell", 39.5, ny - 4, 46.5, settle.top + 1)
-    d.box("ThickGateOx", 39.5, ny - 4, 46.5, settle.top + 1)
-    tap(d, "ntap1", 44.5, ny - 2, 1, settle.height)
+    settle_x = 43.5
+    settle = Mos(d, *CSA["settle"], settle_x, ny - 2)
+    d.box("NWell", settle_x - 1.5, ny - 4, settle_x + 5.5, settle.top + 1)
+    d.box("ThickGateOx", settle_x - 1.5, ny - 4, settle_x + 5.5, settle.top + 1)
+    tap(d, "ntap1", settle_x + 3.5, ny - 2, 1, settle.height)
     settle.sources(ny - 3)
     d.via("Metal1", "Metal2", settle.stripes[0], ny - 3)
     d.wire("Metal2", 0.5, (settle.stripes[0], ny - 3), (settle.stripes[0], in_wire))
     settle.drains(ny, 2)
-    d.via("Metal1", "Metal2", 45, ny, 2, 1)
-    d.wire("Metal2", 0.5, (settle.stripes[1], ny), (45, ny))
+    d.via("Metal1", "Metal2", settle_x + 4, ny, 2, 1)
+    d.wire("Metal2", 0.5, (settle.stripes[1], ny), (settle_x + 4, ny))
     d.wire("Metal2", 0.5, (settle.stripes[1], ny), (settle.stripes[1], out_wire))
 
     # filter bypass and the inverter's NMOS, with their substrate tie
@@ -342,10 +356,9 @@ def csa():
     d.via("Metal2", "Metal3", 59.5, vss_wire)
     d.via("Metal1", "Metal3", 59.5, top - 2.2)
     d.wire("Metal3", 0.5, (59.5, vss_wire), (59.5, top - 2.2))
-    d.wire("Metal2", 0.5, cal_plate, (cal_plate[0], -3))
 
     for text, layer, x, y in (("IN", "Metal4", *base), ("OUT", "Metal2", collector[0], out_wire),
-                              ("CAL", "Metal2", cal_plate[0], -3), ("IBIAS", "Metal2", diode.stripes[-1], ibias),
+                              ("CAL", "TopMetal1", *cal_plate), ("IBIAS", "Metal2", diode.stripes[-1], ibias),
                               ("SETTLE_N", "Metal2", settle.gate[0], settle_n), ("AVDD", "Metal1", avdd, top - 1.1),
                               ("VSS", "Metal2", vss[0], 0)):
         d.label(text, layer, x, y)
