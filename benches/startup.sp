@@ -8,10 +8,11 @@ THUMP start-up: supply ramp with reset held, until the shaper baseline has settl
 * Time counts from the supplies reaching their final value (1 us). Half a trim step is 2.6 mV at the
 * shaper output; the csa output is printed for the front end's own settling. With both supplies at
 * 0 V every node starts at 0 V, so the transient starts from that state (uic); an operating point at
-* zero supply stalls the npn models at cold.
+* zero supply stalls the npn models at cold. The 1 ns step carries the shaper through its start at
+* the fast process, hot and at the low supply, where 2 ns stopped with 'timestep too small'.
 .control
 save v(shp) v(shn) v(x_channel.csa_out)
-tran 2n 20u uic
+tran 1n 20u uic
 let vd = v(shp) - v(shn)
 meas tran vd_final find vd at=19.9u
 let vd_error = abs(vd - vd_final)

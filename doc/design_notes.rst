@@ -82,8 +82,9 @@ The untrimmed offset of the 16 mismatch samples at tt spread from 0.15 to 2.0 fC
 signoff run, first attempt), against a trim range of 0.75 fC. The kit's mismatch model gives each
 npn13G2 instance 10 % sigma of emitter area whatever its size, 3.7 mV of Vbe a pair, and both
 shaper pairs reach the output about 16 times. The plan assumed 0.25 mV a pair. Parallel instances
-lower it by the square root of their number only, so the gain distribution after stage 1 has to
-change. This is open.
+lower it by the square root of their number only. HV NMOS pairs in the shaper would load the csa
+output and add noise, so the shaper keeps its npn pairs and an offset servo now holds its DC output
+(see the offset budget below).
 
 Loop phase
 ----------
@@ -113,3 +114,63 @@ Mismatch samples with 2 to 3 fC of untrimmed offset put the trip point outside t
 (+-200 mV) and the 1 fC trip below zero shift, so the sample gave no figure. The sweeps now cover
 +-400 mV of threshold and +-10 uA of shift, and the error at 1 fC counts from the shaper output's own
 zero-charge level, which carries the shaper's offset of up to 145 mV.
+
+Servo hold at cold
+------------------
+The first servo held its integrator at zero correction with an HV PMOS switch to the reference,
+which sits near 0.9 V. At cold the switch had almost no overdrive, the integrator stayed near 0 V
+after a supply ramp, and the shaper output sat 0.33 V off for 4 us (startup bench, cold). A
+version that switched the correction gate to the reference failed the same way. While SETTLE_N is
+low the servo's correction and return currents are now switched off at their sources, so the front
+end starts as it would without the servo, and the integrator is tied to the reference by a core
+PMOS whose n-well sits on the reference. Start-up went back to 1.92 us at cold and 1.02 us at fast.
+
+Start-up at cold
+----------------
+The csa only came up 1.2 us after the supplies at cold, because the bias_dac's 2.5 pF gate line
+was charged by its 2 uA reference alone (startup bench, cold, 1.92 us against 2 us). The reference
+is now 4 uA on a diode of two units, which keeps the cell currents, and the shaper baseline settles
+in 1.68 us at cold.
+
+Servo noise
+-----------
+The correction stage's noise enters at stage 2's inputs unfiltered. With its tails in moderate
+inversion and 500 kohm between the sources, the servo gave 59 e at tt (noise bench, the servo's
+share). The tails now run 0.2 V above threshold (W/L 1/4), which halves their noise, and the
+servo gives 52 to 62 e over the corners on the extracted core. In quadrature this adds 2 to 3 e to
+the total.
+
+Servo range
+-----------
+With the reference at 0.7 AVDD and 500 kohm of degeneration, the integrator reached AVDD before the
+correction covered a +450 mV output offset at slow (a DC current into the shaper output, scratch
+run). The reference is now 0.65 AVDD and the degeneration 400 kohm, so the servo nulls about
++-420 mV at slow and cold and +-500 mV at fast.
+
+Charge on the drawn CAL net
+---------------------------
+With Ccal's bottom plate on CAL, the plate's stray to the substrate and to the Cf bottom plates
+(about 3.7 fF) was counted in the injected charge but never reached IN, so the extracted gain read
+about 5 % low and the ENC high (1011 e at slow). Ccal's top plate is now on CAL, surrounded by IN,
+and CAL is labelled on the plate itself; the CAL stray is 0.26 fF and the ENC at slow 969 e.
+Stacked TopMetal1 and Metal5 straps between Cf units added IN to OUT capacitance, and the straps now
+run apart (5.7 fF against 7.0 fF).
+
+Layout slips
+------------
+LVS found four slips in the first drawn core, each fixed in the script: the csa's collector via
+beyond the end of the Nx=10 collector strip, a gate via whose Metal2 shorted SETTLE_N to OUT, an open
+drain finger of the shaper's mirror reference, and side lines that stopped short of the npn rows.
+A via stack with a single cut leaves the middle metals below their minimum area (M3.d), so stacks
+are 2 x 2, and every placement is snapped to the 5 nm grid.
+
+Threshold amplifier
+-------------------
+Square HV NMOS pair devices of 100 um2 need more than 1 V of Vgs with body effect at 5 uA, which
+leaves the sources no headroom, so the pairs are W/L 64 at the same area. With resistive loads alone
+the load's DC drop is the gain times the 0.26 V the pairs need for their linear range, about 0.9 V,
+so PMOS bleeds carry 12.5 of the 20 uA a side. On the output they made an 8 ns pole and 18.9 ns of
+timewalk at tt; they now feed the cascode sources, and the timewalk is 12.4 to 13.0 ns. The first
+sizing gave a gain of 2.5, not 3.2, because the pair's own 1/gm with body effect is about 7 kohm;
+the degeneration is now 6.3 kohm and the load 44 kohm. The new gates add 0.17 pF to each shaper
+output, which moved Tp by 1.35 ns, and stage 2's cmim gave that up.

@@ -7,6 +7,12 @@ channels, and turned into one hit bit on the 1.2 V logic supply. At start-up a s
 search in SystemVerilog trims the channel's zero-charge threshold with a 4-bit current DAC, so that the
 threshold offset stays below 0.1 fC. The channel is meant to be tiled into a column by chip designers.
 
+The shaper's npn pairs carry several millivolts of offset each, so a slow servo (time constant
+above 50 us) senses the shaper output through a low-pass and feeds a correction current into the
+shaper's second stage, which holds the shaper's DC output at the servo's own offset of a few tenths
+of a millivolt. The threshold is subtracted after the shaper, in an HV NMOS threshold amplifier with
+a gain of 3.3, so the servo never sees it and the discriminator's offset is divided down.
+
 The design is built around one idea: the input transistor runs at the collector current that
 minimises the equivalent noise charge for CR-RC shaping, Ic,opt = (kT/q)(Ca + Cd) sqrt(beta) / Tp
 (Analog Readout for the ATLAS Semiconductor Tracker, Chapter 3). With the model's beta of 790 at the
@@ -17,8 +23,8 @@ bias, 13 pF of strip, 1 pF at the input and 24 ns, this is 424 uA, and the defau
           CAL -- Ccal --+
  strip (13 pF, 1.5 Mohm,|
  0.5 nA) ---------- IN -+-> csa -> shaper -> thresh_amp -> discriminator -> HIT (DVDD)
-                             ^        ^        ^     ^   ^
-          BIAS[4:0] -> bias_dac       |   VTHP/VTHN  +-- trim_dac <-- TRIM[3:0], HALF
+                             ^       ^ ^      ^     ^   ^
+          BIAS[4:0] -> bias_dac      | +servo |  VTHP/VTHN  +-- trim_dac <-- TRIM[3:0], HALF
                              ^        |                                   ^
                         bias_ref -----+-- PTAT and ZTC currents           |
                                                      calibration (RTL) ---+ <-- CLK, RST_N, HIT
@@ -70,7 +76,7 @@ s-curves, datasheet, planted faults).
 | VTHP, VTHN | analog | threshold as a differential voltage at the shaper output, common mode 1.0 V |
 | BIAS[4:0] | static, 1.2 V | input transistor current, Ic = (code + 1) x 16 uA PTAT; default 26 |
 | CLK | 1.2 V | 40 MHz clock of the calibration logic |
-| SETTLE_N | 1.2 V | active low; shorts Rf, bypasses the load-gate filter and ties both shaper stage 1 inputs to the csa output. Release it at least 10 us before RST_N. |
+| SETTLE_N | 1.2 V | active low; shorts Rf, bypasses the load-gate filter, ties both shaper stage 1 inputs to the csa output and holds the offset servo at zero correction. Release it at least 1 ms before RST_N. |
 | RST_N | 1.2 V | active-low reset of the calibration logic; calibration starts at its release |
 | TRIM[3:0], HALF | 1.2 V | from the logic. Each TRIM LSB raises the zero-charge threshold by one step (0.1 fC); HALF high raises it by half a step against HALF low. |
 | HIT | 1.2 V | high while the shaper output is above the threshold; drives one standard-cell input |
@@ -80,14 +86,18 @@ s-curves, datasheet, planted faults).
 
 ## Operation
 
-Hold SETTLE_N and RST_N low while the supplies come up. Release SETTLE_N first and RST_N at least
-10 us later; with a strip connected, RST_N is released at least 1 ms after the supplies, because the
-sensor's coupling capacitor relaxes through its bias resistor over that time. The front end settles
-in between (the low-passed copy of the csa output has a 1.3 us time constant), so the search trims
-the channel in the state in which it is used. After reset the logic waits 16 clocks, then decides one
-trim bit every 37 clocks from the MSB with the input quiet and the threshold at zero (a bit stays set
-while HIT is high in more than 16 of 32 clocks), flips HALF high and raises DONE 166 clocks after the
-release, 4.15 us at 40 MHz.
+Hold SETTLE_N and RST_N low while the supplies come up, and keep SETTLE_N low for at least 2 us
+after both supplies are within their range. Then release SETTLE_N, and release RST_N at least 1 ms
+later. In that millisecond the csa output steps by Ib Rf and the low-passed copy of it follows
+(1.3 us), the load-gate filter resettles (4 us), the offset servo removes the channel's offset with
+its time constant of 60 to 70 us, and the strip's coupling capacitor relaxes through its bias
+resistor (3 x 300 us after power-up). After reset the logic waits 16 clocks, then decides one trim
+bit every 37 clocks from the MSB with the input quiet and the threshold at zero (a bit stays set
+while HIT is high in more than 16 of 32 clocks), flips HALF high and raises DONE 166 clocks after
+the release, 4.15 us at 40 MHz. A calibration can be repeated at any time by pulsing RST_N alone.
+
+The servo holds the average of SHP - SHN, so at a high hit rate the baseline moves by the rate times
+the pulse's area at the output, as with any baseline restorer.
 
 ## Set-up
 
