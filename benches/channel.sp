@@ -37,12 +37,19 @@ v_thn vthn 0 pwl(0 1.0 5u 1.0 5.001u {1.0 - 0.2 * gain_nominal} 6u {1.0 + 0.2 * 
 + 6.1u {1.0 + 0.2 * gain_nominal} 6.101u {1.0 - 0.25 * gain_nominal})
 
 * test charges, 1 fC steps through 50 ohm
-v_cal cal_drive 0 pwl(0 0 6.5u 0 6.501u 10m 7u 10m 7.001u 0 7.5u 0 7.501u 10m 8u 10m 8.001u 0)
+* Each 1 ns edge has a corner every 0.1 ns, so the time step across it stays at or below 0.1 ns and the
+* integral of the injection current reads the charge that the pulse bench reads. Elsewhere the step
+* is at most 2 ns.
+v_cal cal_drive 0 pwl(0 0
++ 6.5u 0 6.5001u 1m 6.5002u 2m 6.5003u 3m 6.5004u 4m 6.5005u 5m 6.5006u 6m 6.5007u 7m 6.5008u 8m 6.5009u 9m 6.501u 10m
++ 7u 10m 7.0001u 9m 7.0002u 8m 7.0003u 7m 7.0004u 6m 7.0005u 5m 7.0006u 4m 7.0007u 3m 7.0008u 2m 7.0009u 1m 7.001u 0
++ 7.5u 0 7.5001u 1m 7.5002u 2m 7.5003u 3m 7.5004u 4m 7.5005u 5m 7.5006u 6m 7.5007u 7m 7.5008u 8m 7.5009u 9m 7.501u 10m
++ 8u 10m 8.0001u 9m 8.0002u 8m 8.0003u 7m 8.0004u 6m 8.0005u 5m 8.0006u 4m 8.0007u 3m 8.0008u 2m 8.0009u 1m 8.001u 0)
 r_cal cal_drive cal 50
 
 .control
 save v(shp) v(shn) v(hit) v(done) v(dvdd) v(vthp) v(vthn) i(v_cal) v(trim3) v(trim2) v(trim1) v(trim0) v(half)
-tran 2n 8.5u
+tran 2n 8.5u 0 2n
 meas tran t_done when v(done)=0.6 rise=1
 let cal_time_us = (t_done - 0.5u) * 1e6
 meas tran code3 find v(trim3) at=4.9u
