@@ -5,8 +5,9 @@ THUMP offset: zero-charge threshold over the trim codes, and the search's rule o
 .include stimulus.inc
 .include static_pins.inc
 
-* DC shift of the shaper output, for the trip point at a 1 fC threshold
-i_shift shn shp dc 0
+* differential current into the shaper output, for the trip point at a 1 fC threshold; its ramps are
+* set in the control block
+i_shift shn shp dc 0 pwl(0 0 1u 0)
 
 * Trim bits and HALF are set with alter on their sources. The mismatch sample stays the same through the
 * whole run. A trip point is found by a coarse sweep over +-400 mV in 4 mV steps and a fine one in
@@ -90,22 +91,29 @@ dc v_thp $&low $&high 0.1m
 meas dc trip_final when v(hit)=$hit_level fall=1
 set trip_final = $&trip_final
 
-* the same setting at a 1 fC threshold, by shifting the shaper output from its zero-charge level
+* the same setting at a 1 fC threshold, by ramping a current into the shaper output from its zero-charge
+* level. A DC sweep can't do this once an offset servo holds the output's DC level, so the ramps take a
+* few microseconds, slow against the shaper and fast against the servo. The trip is read on vd itself,
+* so what the servo corrects meanwhile doesn't matter. A coarse ramp from -10 to +10 uA finds the trip,
+* then a ramp 33 times slower across +-0.3 uA around it reads vd at the HIT edge. The test charge at
+* 200 ns is taken out of these runs. Maximum step 10 ns.
 let vth_1fc = $gain / 1000
 let thp = 1.0 + vth_1fc / 2
 let thn = 1.0 - vth_1fc / 2
 alter v_thp dc = $&thp
 alter v_thn dc = $&thn
-dc i_shift -10u 10u 50n
+alter @v_cal[pwl] = [ 0 0 1u 0 ]
+alter @i_shift[pwl] = [ 0 0 0.5u 0 0.55u -10u 1u -10u 6u 10u 6.5u 10u ]
+tran 10n 6.5u 0 10n
+meas tran t_coarse when v(hit)=$hit_level rise=1 from=1u to=6u
+let fine_start = -10u + (t_coarse - 1u) * 4 - 0.3u
+let fine_end = fine_start + 0.6u
+alter @i_shift[pwl] = [ 0 0 0.5u 0 0.55u $&fine_start 1u $&fine_start 5u $&fine_end 5.5u $&fine_end ]
+tran 10n 5.5u 0 10n
 let vd = v(shp) - v(shn)
-meas dc vd_zero find vd at=0
+meas tran vd_zero find vd at=0.45u
 set vd_zero = $&vd_zero
-meas dc coarse when v(hit)=$hit_level rise=1
-let low = coarse - 100n
-let high = coarse + 100n
-dc i_shift $&low $&high 4n
-let vd = v(shp) - v(shn)
-meas dc vd_trip find vd when v(hit)=$hit_level rise=1
+meas tran vd_trip find vd when v(hit)=$hit_level rise=1 from=1u to=5u
 set vd_trip = $&vd_trip
 
 let untrimmed_signed_fc = ($trip_8 - 1.0) * 1000 / $gain
