@@ -94,19 +94,29 @@ set trip_final = $&trip_final
 * the same setting at a 1 fC threshold, by ramping a current into the shaper output from its zero-charge
 * level. A DC sweep can't do this once an offset servo holds the output's DC level, so the ramps take a
 * few microseconds, slow against the shaper and fast against the servo. The trip is read on vd itself,
-* so what the servo corrects meanwhile doesn't matter. A coarse ramp from -10 to +10 uA finds the trip,
-* then a ramp 33 times slower across +-0.3 uA around it reads vd at the HIT edge. The test charge at
-* 200 ns is taken out of these runs. Maximum step 10 ns.
+* so what the servo corrects meanwhile doesn't matter. A coarse ramp from zero to +10 uA (to -10 uA if
+* HIT is already high) finds the trip; it starts at zero so that the servo has integrated little by
+* then. A ramp 33 times slower across +-0.3 uA around it then reads vd at the HIT edge. The test charge
+* at 200 ns is taken out of these runs. Maximum step 10 ns.
 let vth_1fc = $gain / 1000
 let thp = 1.0 + vth_1fc / 2
 let thn = 1.0 - vth_1fc / 2
 alter v_thp dc = $&thp
 alter v_thn dc = $&thn
 alter @v_cal[pwl] = [ 0 0 1u 0 ]
-alter @i_shift[pwl] = [ 0 0 0.5u 0 0.55u -10u 1u -10u 6u 10u 6.5u 10u ]
-tran 10n 6.5u 0 10n
-meas tran t_coarse when v(hit)=$hit_level rise=1 from=1u to=6u
-let fine_start = -10u + (t_coarse - 1u) * 4 - 0.3u
+alter @i_shift[pwl] = [ 0 0 0.5u 0 3u 10u 3.5u 10u ]
+tran 10n 3.5u 0 10n
+meas tran hit_zero find v(hit) at=0.45u
+if hit_zero lt $hit_level
+  meas tran t_coarse when v(hit)=$hit_level rise=1 from=0.5u to=3u
+  let coarse_current = (t_coarse - 0.5u) * 4
+else
+  alter @i_shift[pwl] = [ 0 0 0.5u 0 3u -10u 3.5u -10u ]
+  tran 10n 3.5u 0 10n
+  meas tran t_coarse when v(hit)=$hit_level fall=1 from=0.5u to=3u
+  let coarse_current = (0.5u - t_coarse) * 4
+end
+let fine_start = coarse_current - 0.3u
 let fine_end = fine_start + 0.6u
 alter @i_shift[pwl] = [ 0 0 0.5u 0 0.55u $&fine_start 1u $&fine_start 5u $&fine_end 5.5u $&fine_end ]
 tran 10n 5.5u 0 10n
