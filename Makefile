@@ -6,7 +6,7 @@ PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CONFIG := signoff/thump.toml
 
-.PHONY: all rtl tables sim noise-bias check kit corner
+.PHONY: all rtl tables sim ramp noise-bias check kit corner
 
 all: rtl
 
@@ -31,6 +31,9 @@ noise-bias: kit
 
 sim: corner kit rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+ramp: corner kit rtl
+	signoff sim $(CONFIG) ramp --corner $(CORNER)
 
 check: kit rtl
 	$(PYTHON) -m pytest -q tests
