@@ -92,38 +92,37 @@ meas dc trip_final when v(hit)=$hit_level fall=1
 set trip_final = $&trip_final
 
 * the same setting at a 1 fC threshold, by ramping a current into the shaper output from its zero-charge
-* level. A DC sweep can't do this once an offset servo holds the output's DC level, so the ramps take a
-* few microseconds, slow against the shaper and fast against the servo. The trip is read on vd itself,
-* so what the servo corrects meanwhile doesn't matter. A coarse ramp from zero to +10 uA (to -10 uA if
-* HIT is already high) finds the trip; it starts at zero so that the servo has integrated little by
-* then. A ramp 33 times slower across +-0.3 uA around it then reads vd at the HIT edge. The test charge
-* at 200 ns is taken out of these runs. Maximum step 10 ns.
+* level. A DC sweep can't do this once an offset servo holds the output's DC level, so it is a transient
+* of a few microseconds, slow against the shaper and fast against the servo. The trip is read on vd
+* itself, so what the servo corrects meanwhile doesn't matter. The ramp crosses +-0.2 uA around the
+* current expected from the zero-charge trip and the output resistance, which a step away from the
+* trip gives first. The test charge at 200 ns is taken out of these runs.
+* Maximum step 0.5 ns on the ramp. A slow input through the discriminator's edge stopped 1 or 2 runs in
+* 8 at slow with 'timestep too small' at 2 ns, whatever the options tried; none stopped at 0.5 ns.
 let vth_1fc = $gain / 1000
 let thp = 1.0 + vth_1fc / 2
 let thn = 1.0 - vth_1fc / 2
 alter v_thp dc = $&thp
 alter v_thn dc = $&thn
 alter @v_cal[pwl] = [ 0 0 1u 0 ]
-alter @i_shift[pwl] = [ 0 0 0.5u 0 3u 10u 3.5u 10u ]
-tran 10n 3.5u 0 10n
-meas tran hit_zero find v(hit) at=0.45u
-if hit_zero lt $hit_level
-  meas tran t_coarse when v(hit)=$hit_level rise=1 from=0.5u to=3u
-  let coarse_current = (t_coarse - 0.5u) * 4
-else
-  alter @i_shift[pwl] = [ 0 0 0.5u 0 3u -10u 3.5u -10u ]
-  tran 10n 3.5u 0 10n
-  meas tran t_coarse when v(hit)=$hit_level fall=1 from=0.5u to=3u
-  let coarse_current = (0.5u - t_coarse) * 4
-end
-let fine_start = coarse_current - 0.3u
-let fine_end = fine_start + 0.6u
-alter @i_shift[pwl] = [ 0 0 0.5u 0 0.55u $&fine_start 1u $&fine_start 5u $&fine_end 5.5u $&fine_end ]
-tran 10n 5.5u 0 10n
+let vd_expected = vth_1fc - ($trip_final - 1.0)
+let probe = 0.5u - 1u * (vd_expected gt 0)
+set vd_expected = $&vd_expected
+set probe = $&probe
+alter @i_shift[pwl] = [ 0 0 0.5u 0 0.55u $probe 1u $probe ]
+tran 10n 1u 0 10n
+let vd = v(shp) - v(shn)
+meas tran vd_rest find vd at=0.45u
+meas tran vd_probe find vd at=0.95u
+let resistance = (vd_probe - vd_rest) / $probe
+let ramp_start = $vd_expected / resistance - 0.2u
+let ramp_end = ramp_start + 0.4u
+alter @i_shift[pwl] = [ 0 0 0.5u 0 0.55u $&ramp_start 1u $&ramp_start 3.5u $&ramp_end 3.6u $&ramp_end ]
+tran 0.5n 3.6u 0 0.5n
 let vd = v(shp) - v(shn)
 meas tran vd_zero find vd at=0.45u
 set vd_zero = $&vd_zero
-meas tran vd_trip find vd when v(hit)=$hit_level rise=1 from=1u to=5u
+meas tran vd_trip find vd when v(hit)=$hit_level rise=1 from=1u to=3.5u
 set vd_trip = $&vd_trip
 
 let untrimmed_signed_fc = ($trip_8 - 1.0) * 1000 / $gain
