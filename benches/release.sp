@@ -1,5 +1,5 @@
 THUMP settle release: shaper output after SETTLE_N rises, against its final value
-.param supply_start=1 ramp=1n cdet=13p cal_ac=0 qinj_fc=0 tinj=1m vth=0 bias_code=26
+.param supply_start=1 ramp=1n cdet=13p cal_ac=0 qinj_fc=0 tinj=1m vth=0.4 bias_code=26
 .include fixture.inc
 .include stimulus.inc
 
@@ -19,8 +19,9 @@ x_half half half_in dvdd 0 sg13g2_buf_1
 
 * The operating point has the settle switches closed (and an offset servo held). The final value is
 * taken 1.5 ms after the release; the window ends at the 1 ms that RST_N waits. A tenth of a trim step
-* is 0.52 mV at the shaper output. Maximum step 1 us, which the step control reaches once the front
-* end has settled.
+* is 0.52 mV at the shaper output. The threshold is at 0.4 V (about 8 fC), so that the slowly settling
+* output never takes HIT through its edge with a small overdrive, where the solver can stop. Maximum
+* step 1 us, which the step control reaches once the front end has settled.
 .control
 save v(shp) v(shn)
 tran 10n 1.501m 0 1u
