@@ -8,7 +8,7 @@ CONFIG := signoff/thump.toml
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/csa.gds build/layout/shaper.gds
 
-.PHONY: all rtl tables sim noise-bias check kit corner layout extract
+.PHONY: all rtl tables sim ramp crossings noise-bias check kit corner layout extract
 
 all: rtl
 
@@ -33,6 +33,14 @@ noise-bias: kit
 
 sim: corner kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+ramp: corner kit rtl $(CORE_GDS)
+	signoff sim $(CONFIG) ramp --corner $(CORNER)
+
+# each block's shortest bench at the corners between the locked ones
+crossings: kit rtl $(CORE_GDS)
+	signoff sim benches/crossings.toml pulse loop servo_loop startup timewalk offset --samples 0 \
+		--corner fast_hot_low,ss_bcs,ff_wcs,split_low,split_high --out build/crossings
 
 check: kit rtl $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests

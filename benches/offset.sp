@@ -5,8 +5,9 @@ THUMP offset: zero-charge threshold over the trim codes, and the search's rule o
 .include stimulus.inc
 .include static_pins.inc
 
-* DC shift of the shaper output, for the trip point at a 1 fC threshold
-i_shift shn shp dc 0
+* differential current into the shaper output, for the trip point at a 1 fC threshold; its ramps are
+* set in the control block
+i_shift shn shp dc 0 pwl(0 0 1u 0)
 
 * Trim bits and HALF are set with alter on their sources. The mismatch sample stays the same through the
 * whole run. A trip point is found by a coarse sweep over +-400 mV in 4 mV steps and a fine one in
@@ -90,22 +91,38 @@ dc v_thp $&low $&high 0.1m
 meas dc trip_final when v(hit)=$hit_level fall=1
 set trip_final = $&trip_final
 
-* the same setting at a 1 fC threshold, by shifting the shaper output from its zero-charge level
+* the same setting at a 1 fC threshold, by ramping a current into the shaper output from its zero-charge
+* level. A DC sweep can't do this once an offset servo holds the output's DC level, so it is a transient
+* of a few microseconds, slow against the shaper and fast against the servo. The trip is read on vd
+* itself, so what the servo corrects meanwhile doesn't matter. The ramp crosses +-0.2 uA around the
+* current expected from the zero-charge trip and the output resistance, which a step away from the
+* trip gives first. The test charge at 200 ns is taken out of these runs.
+* Maximum step 0.5 ns on the ramp. A slow input through the discriminator's edge stopped 1 or 2 runs in
+* 8 at slow with 'timestep too small' at 2 ns, whatever the options tried; none stopped at 0.5 ns.
 let vth_1fc = $gain / 1000
 let thp = 1.0 + vth_1fc / 2
 let thn = 1.0 - vth_1fc / 2
 alter v_thp dc = $&thp
 alter v_thn dc = $&thn
-dc i_shift -10u 10u 50n
+alter @v_cal[pwl] = [ 0 0 1u 0 ]
+let vd_expected = vth_1fc - ($trip_final - 1.0)
+let probe = 0.5u - 1u * (vd_expected gt 0)
+set vd_expected = $&vd_expected
+set probe = $&probe
+alter @i_shift[pwl] = [ 0 0 0.5u 0 0.55u $probe 1u $probe ]
+tran 10n 1u 0 10n
 let vd = v(shp) - v(shn)
-meas dc vd_zero find vd at=0
+meas tran vd_rest find vd at=0.45u
+meas tran vd_probe find vd at=0.95u
+let resistance = (vd_probe - vd_rest) / $probe
+let ramp_start = $vd_expected / resistance - 0.2u
+let ramp_end = ramp_start + 0.4u
+alter @i_shift[pwl] = [ 0 0 0.5u 0 0.55u $&ramp_start 1u $&ramp_start 3.5u $&ramp_end 3.6u $&ramp_end ]
+tran 0.5n 3.6u 0 0.5n
+let vd = v(shp) - v(shn)
+meas tran vd_zero find vd at=0.45u
 set vd_zero = $&vd_zero
-meas dc coarse when v(hit)=$hit_level rise=1
-let low = coarse - 100n
-let high = coarse + 100n
-dc i_shift $&low $&high 4n
-let vd = v(shp) - v(shn)
-meas dc vd_trip find vd when v(hit)=$hit_level rise=1
+meas tran vd_trip find vd when v(hit)=$hit_level rise=1 from=1u to=3.5u
 set vd_trip = $&vd_trip
 
 let untrimmed_signed_fc = ($trip_8 - 1.0) * 1000 / $gain
