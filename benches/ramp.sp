@@ -7,8 +7,12 @@ THUMP calibration after a supply ramp with the shortest permitted reset
 * released 1 ms later, at 1003 us, with the clock running from 1 us before; calibration with the
 * threshold at zero; from 1007.5 to 1011.5 us a threshold ramp from +0.4 to -0.4 fC (nominal gain)
 * finds the zero-charge threshold; a 1 fC test charge at 1012 us gives the gain. Every node starts at
-* 0 V (uic), as in the start-up bench. Maximum step 1 us; the clock's edges keep it below 12.5 ns from
-* 1002 us on, and the test charge's edge has a corner every 0.1 ns for the charge integral.
+* 0 V (uic), as in the start-up bench. Until 1002.5 us the threshold is at 0.4 V (about 8 fC), so that
+* HIT stays low while the front end settles.
+* Maximum step 1 us. From 1002.9 us on, v_step_marks puts a corner every 1 ns, which keeps the step
+* below 1 ns where HIT switches with a small overdrive (in the search and on the ramp): with steps of
+* 1 or 2 ns the solver stopped there in most runs at slow. The test charge's edge has a corner every
+* 0.1 ns for the charge integral.
 .option reltol=1e-3
 
 * clock, 40 MHz from 1002 us, reset and the settle switches through standard cells
@@ -30,9 +34,15 @@ x_trim1 trim1 trim1_logic dvdd 0 sg13g2_buf_1
 x_trim0 trim0 trim0_logic dvdd 0 sg13g2_buf_1
 x_half half half_logic dvdd 0 sg13g2_buf_1
 
-* threshold: zero, then the ramp
-v_thp vthp 0 pwl(0 1.0 1007.5u 1.0 1007.501u {1.0 + 0.2 * gain_nominal} 1011.5u {1.0 - 0.2 * gain_nominal})
-v_thn vthn 0 pwl(0 1.0 1007.5u 1.0 1007.501u {1.0 - 0.2 * gain_nominal} 1011.5u {1.0 + 0.2 * gain_nominal})
+* threshold: 0.4 V, zero from 1002.5 us, then the ramp
+v_thp vthp 0 pwl(0 1.2 1002.5u 1.2 1002.501u 1.0 1007.5u 1.0 1007.501u {1.0 + 0.2 * gain_nominal}
++ 1011.5u {1.0 - 0.2 * gain_nominal})
+v_thn vthn 0 pwl(0 0.8 1002.5u 0.8 1002.501u 1.0 1007.5u 1.0 1007.501u {1.0 - 0.2 * gain_nominal}
++ 1011.5u {1.0 + 0.2 * gain_nominal})
+
+* time-step corners, every 1 ns from 1002.9 to 1012.5 us
+v_step_marks step_marks 0 pulse(0 1 1002.9u 1n 1n 0.01n 2n 4800)
+r_step_marks step_marks 0 1k
 
 * test charge, 1 fC through 50 ohm
 v_cal cal_drive 0 pwl(0 0
