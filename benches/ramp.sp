@@ -10,9 +10,9 @@ THUMP calibration after a supply ramp with the shortest permitted reset
 * 0 V (uic), as in the start-up bench. Until 1002.5 us the threshold is at 0.4 V (about 8 fC), so that
 * HIT stays low while the front end settles.
 * Maximum step 1 us. From 1002.9 us on, v_step_marks puts a corner every 1 ns, which keeps the step
-* below 1 ns where HIT switches with a small overdrive (in the search and on the ramp): with steps of
-* 1 or 2 ns the solver stopped there in most runs at slow. The test charge's edge has a corner every
-* 0.1 ns for the charge integral.
+* below 1 ns where HIT switches with a small overdrive (in the search and on the ramp). Steps of 1 or
+* 2 ns stop the solver there in many runs at slow, as in the calibration offset bench. The test
+* charge's edge has a corner every 0.1 ns for the charge integral.
 .option reltol=1e-3
 
 * clock, 40 MHz from 1002 us, reset and the settle switches through standard cells
