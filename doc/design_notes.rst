@@ -174,3 +174,151 @@ timewalk at tt; they now feed the cascode sources, and the timewalk is 12.4 to 1
 sizing gave a gain of 2.5, not 3.2, because the pair's own 1/gm with body effect is about 7 kohm;
 the degeneration is now 6.3 kohm and the load 44 kohm. The new gates add 0.17 pF to each shaper
 output, which moved Tp by 1.35 ns, and stage 2's cmim gave that up.
+
+Offset budget
+-------------
+The servo holds the shaper's DC output at its own input offset, so the csa's and the shaper's
+mismatch no longer reaches the threshold; what is left comes after the shaper. The table gives the
+plan's figure for each source and the share measured with mismatch on that block alone (offset
+bench at tt, 16 samples, the other blocks' devices at mm_ok=0 in a scratch copy, schematics), as
+sigma of the zero-charge trip at the shaper output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Devices
+     - Gain to the shaper output
+     - Plan (mV)
+     - Measured (mV)
+   * - csa
+     - npn13G2, rhigh, HV PMOS
+     - held by the servo
+     - 0
+     - below 0.05
+   * - shaper, both stages
+     - npn13G2 (68 to 92 mV at the output unheld), rppd
+     - held by the servo
+     - 0
+     - 0.07
+   * - servo input pair and mirror
+     - HV NMOS 1600 um2, HV PMOS 800 um2
+     - 1
+     - 0.3
+     - 0.22
+   * - thresh_amp
+     - two HV NMOS pairs of 100 um2 a device, sources, bleeds, loads
+     - 1
+     - 1.4 (pairs) and 0.3 (loads)
+     - 1.48
+   * - discriminator
+     - npn input pair, through the thresh_amp's gain of 3.3
+     - 1/3.3
+     - 1.2
+     - 1.54
+   * - trim cells and mirrors
+     - HV NMOS
+     - 1
+     - 1.0
+     - 0.10
+   * - bias_ref
+     - PTAT core, mirrors
+     - 1
+     -
+     - 0.07
+   * - all, root sum of squares
+     -
+     -
+     - 2.1
+     - 2.2
+
+With mismatch on every block, the untrimmed offset's sigma was 0.037 fC at tt (1.9 mV) and
+0.041 fC at slow (offset bench, 16 samples, extracted core at tt and schematics at slow), against
+the aim of 0.06 fC. The bias_ref's mismatch moves every current and so the gain, by 2.9 mV/fC sigma
+at tt, while it moves the threshold by only 0.07 mV.
+
+Corner crossings
+----------------
+Each block's shortest bench was run once at the crossings between the locked corners, with
+``make crossings`` (``signoff sim benches/crossings.toml pulse loop servo_loop startup timewalk
+offset --samples 0`` at the five corners below, extracted core, nominal circuit). Every figure met
+its row. The one failure, a solver stop, was mended and is kept as the row startup_fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (mV/fC)
+     - Tp (ns)
+     - Timewalk (ns)
+     - csa margin, 1 / 13 pF (deg)
+     - Servo tau (us), margin (deg)
+     - Start-up (us)
+     - Trim step (fC)
+   * - ff, bcs, 1.425 V, 70 C
+     - 56.9
+     - 19.5
+     - 12.8
+     - 77 / 88
+     - 55, 76
+     - stopped, then 0.70
+     - 0.088
+   * - ss, bcs passives, wcs npn, 1.425 V, 70 C
+     - 53.1
+     - 19.5
+     - 12.9
+     - 72 / 84
+     - 53, 75
+     - 0.96
+     - 0.098
+   * - ff, wcs passives, bcs npn, 1.575 V, -20 C
+     - 52.6
+     - 28.4
+     - 11.7
+     - 77 / 89
+     - 71, 75
+     - 1.12
+     - 0.093
+   * - ss, wcs, AVDD 1.425 V, DVDD 1.32 V, -20 C
+     - 48.9
+     - 28.5
+     - 12.1
+     - 76 / 88
+     - 70, 75
+     - 1.66
+     - 0.104
+   * - ff, bcs, AVDD 1.575 V, DVDD 1.08 V, 70 C
+     - 58.6
+     - 19.4
+     - 12.4
+     - 77 / 88
+     - 54, 76
+     - 0.66
+     - 0.085
+
+At the fast process, hot and at the low supply, the start-up bench stopped at 1.34 us with
+'timestep too small' in a shaper stage 1 npn, as the shaper came up. A 1 ns step, or a looser
+reltol, or rshunt each carried it through; the bench now runs on 1 ns steps, and the row
+startup_fast_hot (fast process, 70 C, 1.425 V) keeps the case. The offset bench at the crossings ran
+the DC part only (the 1 fC transient was being rewritten at the time); its residual after the search
+was 0.023 to 0.030 fC.
+
+Slow HIT edges stop the solver
+------------------------------
+With a small overdrive and a slowly moving input, the discriminator's switching ended the run with
+'timestep too small' in 1 to 7 runs of 8 at slow, blaming whichever npn it stopped in (offset bench
+at 1 fC and the calibration benches, 2 ns and 1 ns maximum steps). The options trtol, rshunt,
+reltol, itl4 and maxord only moved the failure. The benches now take 0.5 ns steps where HIT can
+switch slowly, and hold the threshold away while the output settles (release and ramp benches).
+
+Charge on coarse steps
+----------------------
+The channel bench read 0.96 fC for a 1 fC step against 1.01 fC in the pulse bench, because its 2 ns
+maximum step integrated the 1 ns CAL edge. Its test-charge edges now carry a PWL corner every 0.1 ns,
+which forces fine steps only there, and its gain agrees with the pulse bench within 2 %.
+
+DC checks under a servo
+-----------------------
+The offset bench first found the trip at a 1 fC threshold by a DC current into the shaper output.
+The servo nulls any DC shift there, so the check is now a ramp of a few microseconds, fast against
+the servo and slow against the shaper, with the trip read on the shaper output itself.
