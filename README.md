@@ -104,10 +104,15 @@ the pulse's area at the output, as with any baseline restorer.
 On a fresh machine with the tools below and `PDK_ROOT` pointing at the kits:
 
     make sim      # the whole channel with its logic at tt (CORNER=slow, cold or fast for the others)
-    make check    # what CI runs: pytest, then signoff run on signoff/thump.toml
+    make layout   # draws csa and shaper, then the kit's DRC and the LVS match
+    make extract  # extracts both cells and simulates their gain alone (CORNER as for sim)
+    make check    # what CI runs: pytest, then signoff run on signoff/core.toml and signoff/thump.toml
 
-`make tables` writes the gm/ID and gm/Ic tables (CSV under build/tables, plots in doc/), and
-`make noise-bias` sweeps the BIAS code at tt and slow (doc/noise_bias.csv and .png, about 20 minutes).
+`make tables` writes the gm/ID and gm/Ic tables (CSV under build/tables, plots in doc/),
+`make noise-bias` sweeps the BIAS code at tt and slow (doc/noise_bias.csv and .png, about 20
+minutes), `make ramp CORNER=cold` calibrates the channel from a supply ramp with the shortest timing
+above (about 6 minutes), and `make crossings` runs each block's shortest bench at the corners
+between the locked ones.
 
 ## Tools
 
@@ -116,19 +121,21 @@ specification at every corner from the benches in `benches/`; its last line is t
 SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, which CI prints.
 
 Other tools: ngspice 45 with the IHP SG13G2 models, Icarus Verilog (the logic runs inside ngspice
-through d_cosim), Yosys with read_slang and OpenSTA (logic power from the synthesised netlist), and
-Python 3 with numpy, scipy, matplotlib and pytest. The layout script will use gdstk and the model
-OpenVAF; neither part exists yet.
+through d_cosim), Yosys with read_slang and OpenSTA (logic power from the synthesised netlist),
+Python 3 with numpy, scipy, matplotlib and pytest, and for the drawn core gdstk in the Python that
+has the klayout module (the kit's PCells, `PYTHON_EXE`), with KLayout, Magic and Netgen behind
+signoff's DRC, extraction and LVS. The model will use OpenVAF; it does not exist yet.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and channel.sp, the analog top |
+| layout/ | core.py, the gdstk script that draws csa and shaper |
 | rtl/ | calibration.sv |
 | benches/ | the ngspice decks, their shared fixture and the d_cosim wrapper |
 | thump/ | tables, ENC from a noise spectrum, the noise-versus-bias sweep |
-| tests/ | pytest, with own inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits copy, and pending |
+| tests/ | pytest, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the channel configuration (thump.toml), the drawn core's (core.toml), the locked limits copy, and pending |
 | doc/ | design review table, design notes, plots |
 | flow/ | synthesis and power scripts for the logic |
