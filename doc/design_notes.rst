@@ -232,9 +232,9 @@ sigma of the zero-charge trip at the shaper output.
      - 2.1
      - 2.2
 
-With mismatch on every block, the untrimmed offset's sigma was 0.037 fC at tt (1.9 mV) and
-0.041 fC at slow (offset bench, 16 samples, extracted core at tt and schematics at slow), against
-the aim of 0.06 fC. The bias_ref's mismatch moves every current and so the gain, by 2.9 mV/fC sigma
+With mismatch on every block, the untrimmed offset's sigma is 0.035 fC at tt (1.9 mV), 0.041 fC
+at slow, 0.038 fC at cold and 0.032 fC at fast, against the aim of 0.06 fC (offset bench, 16 samples
+a corner, csa and shaper extracted, in .ci/run on a5a60fd). The bias_ref's mismatch moves every current and so the gain, by 2.9 mV/fC sigma
 at tt, while it moves the threshold by only 0.07 mV.
 
 Corner crossings

@@ -32,40 +32,65 @@ bias, 13 pF of strip, 1 pF at the input and 24 ns, this is 424 uA, and the defau
 
 ## Results
 
-Every figure below is from the schematics (no layout is drawn yet), simulated by `make check`, which
-runs `signoff run signoff/thump.toml` at the four locked corners, on commit 699626e. The offset rows use
-16 fixed-seed mismatch samples a corner; every other figure is the nominal circuit. Power is at tt,
-the logic part from the synthesised netlist with OpenSTA.
+Every figure below is from `.ci/run` on a clean clone of commit a5a60fd, which runs `make check`:
+`signoff run signoff/core.toml` and `signoff run signoff/thump.toml` at the four locked corners. The
+csa and the shaper are simulated from their extracted layouts (Magic, C only); the other blocks
+(servo, thresh_amp, discriminator, trim_dac, bias_dac, bias_ref) and the fixture's standard cells from
+their schematics. The offset and release rows use 16 fixed-seed mismatch samples a corner; every
+other figure is the nominal circuit. Power is at tt, the logic part from the synthesised netlist with
+OpenSTA.
 
 | Figure | tt | slow | cold | fast |
 |---|---|---|---|---|
-| gain (mV/fC), 40 to 65 | 52.9 | 46.7 | 46.5 | 55.9 |
-| peaking time (ns), 18 to 32 | 24.3 | 29.0 | 29.4 | 19.8 |
+| gain (mV/fC), 40 to 65 | 54.6 | 48.8 | 48.9 | 57.0 |
+| peaking time (ns), 18 to 32 | 23.9 | 28.0 | 28.5 | 19.8 |
 | stage 1 tail Vds (mV) | 184 | 383 | 202 | 92 |
-| ENC at 13 pF (e rms), at most 1500 (stretch 1000) | 764 | 985 | 718 | 635 |
-| timewalk 1.25 to 10 fC at 1 fC (ns), at most 18 | 11.6 | 12.1 | 11.8 | 11.6 |
-| csa phase margin, 1 pF (deg), at least 45 | 75 | 72 | 75 | 78 |
-| csa phase margin, 13 pF (deg), at least 45 | 87 | 85 | 88 | 88 |
-| start-up to half a step (us), at most 2 | 1.27 | 1.58 | 1.91 | 1.01 |
+| ENC at 13 pF (e rms), at most 1500 (stretch 1000) | 752 | 969 | 708 | 623 |
+| servo's share of the ENC (e rms) | 56 | 62 | 53 | 52 |
+| timewalk 1.25 to 10 fC at 1 fC (ns), at most 18 | 12.1 | 12.6 | 12.1 | 12.0 |
+| csa phase margin, 1 pF (deg), at least 45 | 77 | 74 | 76 | 79 |
+| csa phase margin, 13 pF (deg), at least 45 | 88 | 87 | 88 | 89 |
+| servo phase margin (deg), at least 45 | 75 | 75 | 75 | 76 |
+| servo time constant (us), at least 50 | 61 | 64 | 70 | 60 |
+| start-up to half a step (us), at most 2 | 1.08 | 1.39 | 1.67 | 0.82 |
 | calibration time (us), at most 5 | 4.14 | 4.14 | 4.14 | 4.14 |
 | hit errors, 0 | 0 | 0 | 0 | 0 |
-| offset after one calibration, nominal (fC), at most 0.1 | 0.018 | 0.028 | 0.020 | 0.013 |
-| offset before trim, worst of 16 samples (fC), stretch 0.2 | 3.09 | 3.65 | 2.44 | 2.64 |
-| offset after the search rule, worst of 16 (fC), at most 0.1 | 2.21 (8 of 16 above 0.1) | 2.67 (8 of 16 above 0.1) | 1.49 (6 of 16 above 0.1) | 1.78 (7 of 16 above 0.1) |
-| error at a 1 fC threshold, worst of 16 (fC) | 2.23 (8 of 16 above 0.1) | 2.71 (8 of 16 above 0.1) | 1.49 (5 of 16 above 0.1) | 1.78 (7 of 16 above 0.1) |
-| trim step, range of 16 (fC) | 0.092 to 0.129 | 0.107 to 0.141 | 0.102 to 0.137 | 0.084 to 0.143 |
-| power, analog + logic (mW), at most 1.5 | 1.06 (0.99 analog, 0.07 logic) | | | |
+| offset after one calibration, nominal (fC), at most 0.1 | 0.014 | 0.017 | 0.014 | 0.012 |
+| offset before trim, sigma of 16 samples (fC) | 0.035 | 0.041 | 0.038 | 0.032 |
+| offset before trim, worst of 16 (fC), stretch 0.2 | 0.099 | 0.113 | 0.103 | 0.092 |
+| offset after the search rule, worst of 16 (fC), at most 0.1 | 0.048 | 0.057 | 0.055 | 0.045 |
+| error at a 1 fC threshold, worst of 16 (fC) | 0.049 | 0.059 | 0.054 | 0.049 |
+| trim step, range of 16 (fC) | 0.091 to 0.111 | 0.103 to 0.125 | 0.101 to 0.123 | 0.086 to 0.105 |
+| shaper output 1 ms after SETTLE_N, against its final value, worst of 16 (mV), at most 0.52 | | 0.0001 | 0.0001 | |
+| power, analog + logic (mW), at most 1.5 | 1.08 (1.01 analog, 0.07 logic) | | | |
 
-The noise is dominated by the input transistor (628 e of 764 e at tt, 859 e of 985 e at slow, its
-collector and base shot noise with rbb together), then the load PMOS (255 e) and Rf (257 e); the
-filtered bias mirror does not appear among the six largest (noise bench, post.log of the same run).
+Rows of the project's own, same run:
 
-The whole channel calibrates and detects at every corner, and every transistor row is met except the
-offset after trim with mismatch. The kit's mismatch model gives each npn13G2 instance 10 % sigma of
-emitter area whatever its size, so each shaper pair has about 3.7 mV of offset, which reaches the
-shaper output about 16 times; the trim range of 0.75 fC covers only half of the samples. This row is
-open in `signoff/pending`, as are the parts not built yet (layout, model, logic bench and flow,
-s-curves, datasheet, planted faults).
+| Row | Result |
+|---|---|
+| calibration_offset_cold, threshold held at +0.35 fC | ends 0.009 fC from it, code 4.5 |
+| calibration_offset_cold, threshold held at -0.35 fC | ends 0.046 fC from it, code 11.5 |
+| calibration_offset_slow, threshold held at +0.15 fC | ends 0.016 fC from it, code 6.5 |
+| startup_fast_hot (fast, 70 C, AVDD and DVDD 1.425 V) | 0.70 us |
+| core_gain, csa and shaper alone, extracted (`signoff/core.toml`) | 58.2, 51.9, 51.6, 60.8 mV/fC at tt, slow, cold, fast |
+
+The drawn core passes the kit's KLayout DRC with no errors and matches its schematic in LVS (Magic
+and netgen, `signoff run signoff/core.toml`, SIGNOFF PASS core); the csa covers 14174 um2 and the
+shaper 40445 um2.
+
+The noise is dominated by the input transistor (621 e of 752 e at tt, 847 e of 969 e at slow, its
+collector and base shot noise with rbb together), then the two halves of Rf (178 e each at tt); the
+servo adds 52 to 62 e in quadrature, under 0.7 % of the noise power (noise bench, post.log of the
+same run).
+
+The whole channel calibrates and detects at every corner, and every transistor row of the
+specification is met, the stretch rows for ENC and for the untrimmed offset too. The rows still open
+are those of the parts not built yet (the Verilog-A model and its bench, the logic's own bench and
+reset test, the OpenROAD flow); they stand in `signoff/pending`, which `.ci/run` prints.
+
+A calibration from a supply ramp with the shortest timing this README permits (`make ramp
+CORNER=cold`, run by hand on the same commit, 7.5 min) ends at code 7.5 with 0.023 fC left and the
+calibration done in 4.14 us.
 
 ## Ports
 
