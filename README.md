@@ -81,7 +81,9 @@ shaper 40445 um2.
 The noise is dominated by the input transistor (621 e of 752 e at tt, 847 e of 969 e at slow, its
 collector and base shot noise with rbb together), then the two halves of Rf (178 e each at tt); the
 servo adds 52 to 62 e in quadrature, under 0.7 % of the noise power (noise bench, post.log of the
-same run).
+same run). At slow the stretch ENC row holds by 3 %, short of the 10 % margin aimed at: the input
+transistor's shot noise at 70 C is most of it at the default BIAS code 26, and the first cut's
+`make noise-bias` put the slow optimum at code 17, about 30 e lower (schematics, doc/noise_bias.csv).
 
 The whole channel calibrates and detects at every corner, and every transistor row of the
 specification is met, the stretch rows for ENC and for the untrimmed offset too. The rows still open
