@@ -23,17 +23,6 @@ x_rst rst_n rst_in dvdd 0 sg13g2_buf_1
 v_settle settle_in 0 {dvdd}
 x_settle settle_n settle_in dvdd 0 sg13g2_buf_1
 
-* logic, fed by the standard cell that loads HIT
-x_logic clk rst_n hit_buffered trim3_logic trim2_logic trim1_logic trim0_logic half_logic done dvdd 0
-+ calibration_cosim
-
-* logic outputs through standard cells
-x_trim3 trim3 trim3_logic dvdd 0 sg13g2_buf_1
-x_trim2 trim2 trim2_logic dvdd 0 sg13g2_buf_1
-x_trim1 trim1 trim1_logic dvdd 0 sg13g2_buf_1
-x_trim0 trim0 trim0_logic dvdd 0 sg13g2_buf_1
-x_half half half_logic dvdd 0 sg13g2_buf_1
-
 * threshold in fC, scaled by the gain in V/fC; v_gain is set to the measured gain at 0.45 us
 v_gain gain 0 dc 50m
 v_threshold_ramp threshold_ramp 0 pwl(0 0 8.6u 0 8.601u 0.4 12.6u -0.4)

@@ -19,17 +19,6 @@ x_rst rst_n rst_in dvdd 0 sg13g2_buf_1
 v_settle settle_in 0 {dvdd}
 x_settle settle_n settle_in dvdd 0 sg13g2_buf_1
 
-* logic, fed by the standard cell that loads HIT
-x_logic clk rst_n hit_buffered trim3_logic trim2_logic trim1_logic trim0_logic half_logic done dvdd 0
-+ calibration_cosim
-
-* logic outputs through standard cells
-x_trim3 trim3 trim3_logic dvdd 0 sg13g2_buf_1
-x_trim2 trim2 trim2_logic dvdd 0 sg13g2_buf_1
-x_trim1 trim1 trim1_logic dvdd 0 sg13g2_buf_1
-x_trim0 trim0 trim0_logic dvdd 0 sg13g2_buf_1
-x_half half half_logic dvdd 0 sg13g2_buf_1
-
 * threshold: zero, the ramp from 5 to 6 us, then 0.5 fC from 6.1 us
 v_thp vthp 0 pwl(0 1.0 5u 1.0 5.001u {1.0 + 0.2 * gain_nominal} 6u {1.0 - 0.2 * gain_nominal}
 + 6.1u {1.0 - 0.2 * gain_nominal} 6.101u {1.0 + 0.25 * gain_nominal})

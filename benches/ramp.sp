@@ -23,17 +23,6 @@ x_clk clk clk_in dvdd 0 sg13g2_buf_1
 x_rst rst_n rst_in dvdd 0 sg13g2_buf_1
 x_settle settle_n settle_in dvdd 0 sg13g2_buf_1
 
-* logic, fed by the standard cell that loads HIT
-x_logic clk rst_n hit_buffered trim3_logic trim2_logic trim1_logic trim0_logic half_logic done dvdd 0
-+ calibration_cosim
-
-* logic outputs through standard cells
-x_trim3 trim3 trim3_logic dvdd 0 sg13g2_buf_1
-x_trim2 trim2 trim2_logic dvdd 0 sg13g2_buf_1
-x_trim1 trim1 trim1_logic dvdd 0 sg13g2_buf_1
-x_trim0 trim0 trim0_logic dvdd 0 sg13g2_buf_1
-x_half half half_logic dvdd 0 sg13g2_buf_1
-
 * threshold: 0.4 V, zero from 1002.5 us, then the ramp
 v_thp vthp 0 pwl(0 1.2 1002.5u 1.2 1002.501u 1.0 1007.5u 1.0 1007.501u {1.0 + 0.2 * gain_nominal}
 + 1011.5u {1.0 - 0.2 * gain_nominal})
