@@ -32,7 +32,8 @@ bias, 13 pF of strip, 1 pF at the input and 24 ns, this is 424 uA, and the defau
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit a5a60fd, which runs `make check`:
+Every figure below is from `.ci/run` on a clean clone of commit a5a60fd (run again on 45b76e8, after a
+bench clean-up, with the same figures to the digits shown), which runs `make check`:
 `signoff run signoff/core.toml` and `signoff run signoff/thump.toml` at the four locked corners. The
 csa and the shaper are simulated from their extracted layouts (Magic, C only); the other blocks
 (servo, thresh_amp, discriminator, trim_dac, bias_dac, bias_ref) and the fixture's standard cells from
