@@ -8,9 +8,9 @@ CONFIG := signoff/thump.toml
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/csa.gds build/layout/shaper.gds
 
-.PHONY: all rtl tables sim ramp crossings noise-bias check kit corner layout extract
+.PHONY: all rtl model tables sim ramp crossings noise-bias check kit corner layout extract
 
-all: rtl
+all: rtl model
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must point at the folder holding ihp-sg13g2" >&2; exit 2; }
@@ -21,6 +21,12 @@ rtl: build/rtl/calibration.vvp
 build/rtl/calibration.vvp: rtl/calibration.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+model: build/model/thump.osdi
+
+build/model/thump.osdi: model/thump.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 tables: kit
 	$(PYTHON) -m thump.tables build/tables doc
