@@ -48,7 +48,7 @@ crossings: kit rtl $(CORE_GDS)
 	signoff sim benches/crossings.toml pulse loop servo_loop startup timewalk offset --samples 0 \
 		--corner fast_hot_low,ss_bcs,ff_wcs,split_low,split_high --out build/crossings
 
-check: kit rtl $(CORE_GDS)
+check: kit rtl model $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
 	status=0; signoff run signoff/core.toml || status=$$?; signoff run $(CONFIG) || status=$$?; exit $$status
 
