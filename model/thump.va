@@ -28,7 +28,7 @@ module thump_channel(in, noise, vthp, vthn, trim3, trim2, trim1, trim0, half, hi
     parameter real common_mode = 1.0;
 
     // servo
-    parameter real tau_sense = 2e-6 from (0:inf);
+    parameter real tau_sense = 4e-6 from (0:inf);      // 1 Mohm against 2 pF and the pair's gates, 40 kHz
     parameter real tau_servo = 60e-6 from (0:inf);
 
     // thresh_amp, trim and discriminator
