@@ -1,7 +1,7 @@
 import pytest
 
 from thump.model_card import CardError, read_card, spice_number
-from thump.model_bench import VA
+from thump.model_sim import VA
 
 from pathlib import Path
 

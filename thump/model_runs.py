@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thump import model_bench as bench
+from thump import model_sim as bench
 from thump.model_card import CardError, read_card
 
 CLOCK_PERIOD = 25e-9

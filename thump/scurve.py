@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import minimize
 from scipy.special import erfc
 
-from thump import model_bench as bench
+from thump import model_sim as bench
 from thump.model_card import ELECTRONS_PER_FC, CardError, read_card
 
 CHARGES_FC = (0.5, 1.0, 2.0)

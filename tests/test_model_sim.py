@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from thump import model_bench as bench
+from thump import model_sim as bench
 
 
 def test_noise_sizing_of_a_first_order_low_pass():
