@@ -7,8 +7,12 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 CONFIG := signoff/thump.toml
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/csa.gds build/layout/shaper.gds
+CARD ?= build/model_card_$(CORNER).sp
+SEEDS ?= 200
+MODEL_BENCH := thump/model_bench.py thump/model_fit.py $(wildcard circuits/*.sp benches/*.inc benches/model_*.sp)
+MODEL_BENCH += benches/pulse.sp benches/noise.sp benches/servo_loop.sp
 
-.PHONY: all rtl model tables sim ramp crossings noise-bias check kit corner layout extract
+.PHONY: all rtl model tables sim ramp crossings noise-bias check kit corner layout extract scurve model-runs
 
 all: rtl model
 
@@ -27,6 +31,20 @@ model: build/model/thump.osdi
 build/model/thump.osdi: model/thump.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# model card of a corner, fitted by the model bench to its block runs
+build/model_card_%.sp: build/model/thump.osdi $(MODEL_BENCH) $(CORE_GDS)
+	signoff sim $(CONFIG) model --corner $* -j 1 --out build/model_card/$*
+	cp build/model_card/$*/spec/model/$*/model_channel/model_card.sp $@
+
+# threshold scans on the model, noise sized to the card's ENC
+scurve: kit $(CARD)
+	$(PYTHON) -m thump.scurve --card $(CARD) --seeds $(SEEDS) --out build/scurve
+
+# calibrations with noise (tt and slow), strip relaxation, shift against the hit rate, tail after a large hit
+model-runs: kit rtl build/model_card_tt.sp build/model_card_slow.sp
+	$(PYTHON) -m thump.model_runs --card build/model_card_tt.sp --out build/model_runs
+	$(PYTHON) -m thump.model_runs --card build/model_card_slow.sp --runs majority --out build/model_runs/slow
 
 tables: kit
 	$(PYTHON) -m thump.tables build/tables doc

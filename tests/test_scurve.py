@@ -55,10 +55,10 @@ def test_binomial_scan_of_200_seeds():
 
 def test_width_twice_the_enc_is_caught():
     rows = scurve.fit_curves({1.0: exact_curve(MEAN, 2 * WIDTH, scurve.scan_thresholds(MEAN, 2 * WIDTH))}, WIDTH)
-    assert rows[0]["status"] == "fail"
+    assert rows[0]["status"] == "miss"
     assert rows[0]["width_over_enc"] == pytest.approx(2.0, rel=0.03)
     rows = scurve.fit_curves({1.0: exact_curve(MEAN, WIDTH / 2, scurve.scan_thresholds(MEAN, WIDTH))}, WIDTH)
-    assert rows[0]["status"] == "fail"
+    assert rows[0]["status"] == "miss"
     rows = scurve.fit_curves({1.0: exact_curve(MEAN, WIDTH, scurve.scan_thresholds(MEAN, WIDTH))}, WIDTH)
     assert rows[0]["status"] == "pass"
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thump import model_sim as bench
+from thump import model_sim as sim
 from thump.model_card import CardError, read_card
 
 CLOCK_PERIOD = 25e-9
@@ -19,7 +19,6 @@ DONE_CLOCKS = 166
 RESIDUAL_LIMIT_FC = 0.1
 OFFSET_SIGMA_FC = 0.035
 WIDE_OFFSETS_FC = (-0.7, -0.5, -0.3, 0.3, 0.5, 0.7)
-SLOW_ENC = 969.0
 RAMP_SPAN_FC = 0.4
 RAMP_TIME = 2e-6
 STRIP_RAMP_SPAN_FC = 1.0
@@ -38,7 +37,7 @@ class RunError(ValueError):
     pass
 
 
-sv = bench.spice_value
+sv = sim.spice_value
 
 
 # Search and residual
@@ -115,7 +114,7 @@ def logic_lines(supply, clock_start, clock_count=None):
         f".model calibration_in adc_bridge in_low={sv(supply / 2)} in_high={sv(supply / 2)} "
         "rise_delay=100p fall_delay=100p",
         "acal_logic [clk_d rst_n_d hit_d] [trim3_d trim2_d trim1_d trim0_d half_d done_d] calibration_logic",
-        f".model calibration_logic d_cosim simulation=\"ivlng\" sim_args=[\"{bench.VVP}\"] delay=300p",
+        f".model calibration_logic d_cosim simulation=\"ivlng\" sim_args=[\"{sim.VVP}\"] delay=300p",
         "acal_out [trim3_d trim2_d trim1_d trim0_d half_d done_d]",
         "+ [%vd(trim3 0) %vd(trim2 0) %vd(trim1 0) %vd(trim0 0) %vd(half 0) %vd(done 0)] calibration_out",
         f".model calibration_out dac_bridge out_low=0 out_high={sv(supply)} out_undef={sv(supply / 2)} "
@@ -164,7 +163,7 @@ def majority_deck(card, amplitude, offset_v, seed, gain):
     body = ["c_strip in 0 13p",
             f"v_reset rst_n 0 pwl(0 0 {sv(RESET_RELEASE)} 0 {sv(RESET_RELEASE + 1e-9)} {sv(supply)})",
             threshold_source([ramp_start], RAMP_SPAN_FC * gain)]
-    body += bench.noise_lines(amplitude, gate=f"pwl(0 0 1n 0 1.001n 1 {sv(noise_off)} 1 {sv(noise_off + 1e-9)} 0)")
+    body += sim.noise_lines(amplitude, gate=f"pwl(0 0 1n 0 1.001n 1 {sv(noise_off)} 1 {sv(noise_off + 1e-9)} 0)")
     body += logic_lines(supply, 12.5e-9)
     control = [
         f"altermod thump offset = {sv(offset_v)}",
@@ -175,7 +174,7 @@ def majority_deck(card, amplitude, offset_v, seed, gain):
     ] + code_measures(noise_off) + ramp_measures(ramp_start, "trip") + [
         f"echo calrow {seed} $&done_time {CODE_ECHO} $&trip_fall $&trip_rise",
     ]
-    text = bench.deck_text("THUMP model calibration with noise, one offset", card["path"], supply, body, control)
+    text = sim.deck_text("THUMP model calibration with noise, one offset", card["path"], supply, body, control)
     return text.replace("{half_supply}", sv(supply / 2))
 
 
@@ -210,7 +209,7 @@ def majority_runs(card, sizing, out, encs, offsets, workers):
         try:
             if error:
                 raise RunError(error)
-            values = bench.result_rows(text, "calrow", 9, 1)[0]
+            values = sim.result_rows(text, "calrow", 9, 1)[0]
             code = trim_code(values[2:7], model["logic_supply"])
             computed = residual_v(offset_fc * gain, code, step) / gain
             measured = trip_from_ramps(values[7], values[8]) / gain
@@ -218,7 +217,7 @@ def majority_runs(card, sizing, out, encs, offsets, workers):
                        ramp_residual_fc=measured, status="pass")
             if abs(measured - computed) > 0.01:
                 row.update(status="fail", note=f"ramp and code disagree by {measured - computed:+.3f} fC")
-        except (RunError, bench.ModelRunError) as failure:
+        except (RunError, sim.ModelRunError) as failure:
             row.update(status="fail", note=str(failure))
         rows.append(row)
     return rows
@@ -289,7 +288,7 @@ def strip_deck(card, amplitude, release, seed, gain):
         f"v_reset rst_n 0 pwl(0 0 {sv(release)} 0 {sv(release + 1e-9)} {sv(supply)})",
         threshold,
     ]
-    body += pwl_source("v_noise", "noise", uniform_staircase(amplitude, bench.NOISE_STEP, noise_start, noise_stop, seed))
+    body += pwl_source("v_noise", "noise", uniform_staircase(amplitude, sim.NOISE_STEP, noise_start, noise_stop, seed))
     body += logic_lines(supply, clock_start, DONE_CLOCKS + 40)
     control = [
         "save v(hit) v(done) v(thr) v(trim3) v(trim2) v(trim1) v(trim0) v(half) v(shp) v(shn)",
@@ -302,7 +301,7 @@ def strip_deck(card, amplitude, release, seed, gain):
         f"echo striprow {sv(release)} $&done_time {CODE_ECHO} $&early_fall $&early_rise $&late_fall $&late_rise "
         "$&baseline_release $&baseline_settled",
     ]
-    text = bench.deck_text("THUMP model calibration after power-up with the strip relaxing", card["path"], supply,
+    text = sim.deck_text("THUMP model calibration after power-up with the strip relaxing", card["path"], supply,
                            body, control)
     return text.replace("{half_supply}", sv(supply / 2))
 
@@ -318,7 +317,7 @@ def strip_runs(card, sizing, out, releases, workers, seed=77):
         try:
             if error:
                 raise RunError(error)
-            values = bench.result_rows(text, "striprow", 13, 1)[0]
+            values = sim.result_rows(text, "striprow", 13, 1)[0]
             code = trim_code(values[2:7], card["model"]["logic_supply"])
             after_done = trip_from_ramps(values[7], values[8], check_order=False) / gain
             settled = trip_from_ramps(values[9], values[10]) / gain
@@ -326,7 +325,7 @@ def strip_runs(card, sizing, out, releases, workers, seed=77):
                        threshold_settled_fc=settled, moved_fc=settled - after_done,
                        baseline_at_release_mv=values[11] * 1e3, baseline_settled_mv=values[12] * 1e3,
                        status="pass")
-        except (RunError, bench.ModelRunError) as failure:
+        except (RunError, sim.ModelRunError) as failure:
             row.update(status="fail", note=str(failure))
         rows.append(row)
     return rows
@@ -349,7 +348,7 @@ def rate_deck(card, rate, charge_fc, probes):
         source = f"i_hits 0 in pulse(0 {sv(current)} {sv(1e-6)} 0.1n 0.1n 0.9n {sv(1.0 / rate)})"
     else:
         source = "i_hits 0 in 0"
-    body = ["c_strip in 0 13p", source, "v_noise noise 0 0", "v_thr thr 0 0.5"] + bench.channel_lines()
+    body = ["c_strip in 0 13p", source, "v_noise noise 0 0", "v_thr thr 0 0.5"] + sim.channel_lines()
     control = [
         "save v(shp) v(shn)",
         f"tran 1n {sv(RATE_RUN)} 0 5n",
@@ -358,7 +357,7 @@ def rate_deck(card, rate, charge_fc, probes):
     for k, at in enumerate(probes):
         control.append(f"meas tran probe{k} find vd at={sv(at)}")
     control.append("echo raterow " + " ".join(f"$&probe{k}" for k in range(len(probes))))
-    return bench.deck_text("THUMP model baseline against the hit rate", card["path"], supply, body, control)
+    return sim.deck_text("THUMP model baseline against the hit rate", card["path"], supply, body, control)
 
 
 def baseline_shift(before_hits_v, no_hits_v):
@@ -397,8 +396,8 @@ def rate_runs(card, sizing, out, rates, workers):
             if hits_error or quiet_error:
                 raise RunError(hits_error or quiet_error)
             count = len(late_probes) + len(early_probes)
-            with_hits = bench.result_rows(hits_text, "raterow", count, 1)[0]
-            quiet = bench.result_rows(quiet_text, "raterow", count, 1)[0]
+            with_hits = sim.result_rows(hits_text, "raterow", count, 1)[0]
+            quiet = sim.result_rows(quiet_text, "raterow", count, 1)[0]
             n = len(late_probes)
             shift = baseline_shift(with_hits[:n], quiet[:n])
             earlier = baseline_shift(with_hits[n:], quiet[n:])
@@ -406,7 +405,7 @@ def rate_runs(card, sizing, out, rates, workers):
                        status="pass")
             if abs(shift - earlier) > 0.05 * abs(shift) + 0.02e-3:
                 row.update(status="fail", note="not settled: the shift still moves between the last 150 us and 50 us")
-        except (RunError, bench.ModelRunError) as failure:
+        except (RunError, sim.ModelRunError) as failure:
             row.update(status="fail", note=str(failure))
         rows.append(row)
     return rows
@@ -418,7 +417,7 @@ def tail_deck(card, charge_fc):
     supply = card["model"]["logic_supply"]
     current = charge_fc * 1e-15 / 1e-9
     body = ["c_strip in 0 13p", f"i_hit 0 in pulse(0 {sv(current)} {sv(TAIL_HIT)} 0.1n 0.1n 0.9n 1)",
-            "v_noise noise 0 0", "v_thr thr 0 0.5"] + bench.channel_lines()
+            "v_noise noise 0 0", "v_thr thr 0 0.5"] + sim.channel_lines()
     control = [
         "save v(shp) v(shn)",
         f"tran 1n {sv(TAIL_HIT + TAIL_RUN)} 0 20n",
@@ -429,7 +428,7 @@ def tail_deck(card, charge_fc):
     control += [f"meas tran after{k} find vd at={sv(TAIL_HIT + delay)}" for k, delay in enumerate(TAIL_DELAYS)]
     control += ["echo tailrow $&before $&peak " + " ".join(f"$&after{k}" for k in range(len(TAIL_DELAYS))),
                 "linearize vd", "wrdata tail.txt vd"]
-    return bench.deck_text("THUMP model tail after a large hit", card["path"], supply, body, control)
+    return sim.deck_text("THUMP model tail after a large hit", card["path"], supply, body, control)
 
 
 def tail_runs(card, sizing, out, charges, workers):
@@ -441,7 +440,7 @@ def tail_runs(card, sizing, out, charges, workers):
         try:
             if error:
                 raise RunError(error)
-            values = bench.result_rows(text, "tailrow", 2 + len(TAIL_DELAYS), 1)[0]
+            values = sim.result_rows(text, "tailrow", 2 + len(TAIL_DELAYS), 1)[0]
             before, peak = values[0], values[1]
             row["peak_mv"] = (peak - before) * 1e3
             for delay, value in zip(TAIL_DELAYS, values[2:]):
@@ -449,9 +448,9 @@ def tail_runs(card, sizing, out, charges, workers):
                 row[f"offset_{label}_mv"] = (value - before) * 1e3
                 row[f"offset_{label}_fc"] = (value - before) / gain
             row["status"] = "pass"
-            data = bench.read_wrdata(out / "tail" / f"q{charge:.0f}" / "tail.txt")
+            data = sim.read_wrdata(out / "tail" / f"q{charge:.0f}" / "tail.txt")
             traces[charge] = (data[:, 0] - TAIL_HIT, (data[:, 1] - before))
-        except (RunError, bench.ModelRunError) as failure:
+        except (RunError, sim.ModelRunError) as failure:
             row.update(status="fail", note=str(failure))
         rows.append(row)
     return rows, traces
@@ -463,10 +462,10 @@ def run_jobs(jobs, workers):
     """Every job runs; a failed one gives its error instead of stopping the others."""
     def one(job):
         try:
-            return bench.run_ngspice(*job), None
-        except bench.ModelRunError as error:
+            return sim.run_ngspice(*job), None
+        except sim.ModelRunError as error:
             return "", str(error)
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, bench.MAX_WORKERS))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, sim.MAX_WORKERS))) as pool:
         return list(pool.map(one, jobs))
 
 
@@ -558,8 +557,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/model_runs")
     parser.add_argument("--runs", default="majority,strip,rate,tail")
     parser.add_argument("--offsets", type=int, default=150, help="offsets drawn around zero for the majority runs")
-    parser.add_argument("--slow-enc", type=float, default=SLOW_ENC, help="second ENC for the majority runs (e)")
-    parser.add_argument("--jobs", type=int, default=bench.MAX_WORKERS)
+    parser.add_argument("--jobs", type=int, default=sim.MAX_WORKERS)
     arguments = parser.parse_args(argv)
     runs = [name.strip() for name in arguments.runs.split(",") if name.strip()]
     unknown = sorted(set(runs) - {"majority", "strip", "rate", "tail"})
@@ -570,20 +568,20 @@ def main(argv=None):
     failed = []
     timing = []
     try:
-        card = read_card(arguments.card, bench.VA)
-        bench.check_built(need_logic=bool({"majority", "strip"} & set(runs)))
+        card = read_card(arguments.card, sim.VA)
+        sim.check_built(need_logic=bool({"majority", "strip"} & set(runs)))
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
         started = time.monotonic()
-        sizing = bench.noise_sizing(card, out / "sizing")
-        print("\n".join(bench.sizing_lines(sizing)))
-        bench.check_sizing(sizing)
+        sizing = sim.noise_sizing(card, out / "sizing")
+        print("\n".join(sim.sizing_lines(sizing)))
+        sim.check_sizing(sizing)
         gain = sizing["gain_v_fc"]
         print(f"sizing {time.monotonic() - started:.0f} s")
 
         if "majority" in runs:
             begun = time.monotonic()
-            encs = [sizing["enc_electrons"], arguments.slow_enc]
+            encs = [sizing["enc_electrons"]]
             offsets = draw_offsets(arguments.offsets)
             rows = majority_runs(card, sizing, out, encs, offsets, arguments.jobs)
             write_csv(out / "majority.csv", rows)
@@ -646,11 +644,11 @@ def main(argv=None):
                         f"{row[f'offset_{delay * 1e6:.0f}us_fc']:+.4f} fC" for delay in TAIL_DELAYS))
             failed += [f"tail {row['charge_fc']:g} fC: {row.get('note', '')}" for row in rows if row["status"] != "pass"]
         print(f"model runs: {time.monotonic() - started:.0f} s, gain {gain * 1e3:.2f} mV/fC")
-        workers = max(1, min(arguments.jobs, bench.MAX_WORKERS))
+        workers = max(1, min(arguments.jobs, sim.MAX_WORKERS))
         merge_timing(out / "timing.csv", [{"run": name, "simulations": count, "seconds": seconds, "workers": workers}
                                           for name, count, seconds in timing])
         write_csv(out / "sizing.csv", [sizing])
-    except (RunError, CardError, bench.ModelRunError) as error:
+    except (RunError, CardError, sim.ModelRunError) as error:
         print(f"model_runs: {error}", file=sys.stderr)
         return 1
 

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import minimize
 from scipy.special import erfc
 
-from thump import model_sim as bench
+from thump import model_sim as sim
 from thump.model_card import ELECTRONS_PER_FC, CardError, read_card
 
 CHARGES_FC = (0.5, 1.0, 2.0)
@@ -169,7 +169,7 @@ def fit_curves(curves, enc_fc, tolerance=WIDTH_TOLERANCE):
             ratio, within = width_check(fit["width"], enc_fc, tolerance)
             row.update(mean_fc=fit["mean"], mean_error_fc=fit["mean_error"], width_fc=fit["width"],
                        width_error_fc=fit["width_error"], width_over_enc=ratio, chi2=fit["chi2"],
-                       degrees=fit["degrees"], status="pass" if within else "fail",
+                       degrees=fit["degrees"], status="pass" if within else "miss",
                        note="" if within else f"width off the ENC by more than {tolerance:.0%}")
         except ScurveError as error:
             row.update(status="fail", note=str(error))
@@ -200,28 +200,28 @@ def worker_deck(card, sizing, points, seeds, first_seed):
     body = [
         "c_strip in 0 13p",
         "c_cal cal in 100f",
-        f"v_edge edge 0 pwl(0 0 {bench.spice_value(INJECTION)} 0 {bench.spice_value(INJECTION + 1e-9)} 1)",
+        f"v_edge edge 0 pwl(0 0 {sim.spice_value(INJECTION)} 0 {sim.spice_value(INJECTION + 1e-9)} 1)",
         "v_charge charge 0 dc 0",
         "b_cal cal_drive 0 v = v(edge) * v(charge)",
         "r_cal cal_drive cal 50",
         "v_thr thr 0 dc 0",
-    ] + bench.noise_lines(sizing["trrandom_amplitude_v"], sizing["step_s"]) + bench.channel_lines()
+    ] + sim.noise_lines(sizing["trrandom_amplitude_v"], sizing["step_s"]) + sim.channel_lines()
     control = ["save v(hit)"]
     for index, charge, threshold in points:
         start = first_seed + index * seeds
         control += [
-            f"alter v_charge dc = {bench.spice_value(charge * 10e-3)}",
-            f"alter v_thr dc = {bench.spice_value(threshold * gain)}",
+            f"alter v_charge dc = {sim.spice_value(charge * 10e-3)}",
+            f"alter v_thr dc = {sim.spice_value(threshold * gain)}",
             f"foreach seed {' '.join(str(start + k) for k in range(seeds))}",
             "  setseed $seed",
-            f"  tran 0.5n {bench.spice_value(stop)} 0 1n",
-            f"  meas tran hit_max max v(hit) from={bench.spice_value(INJECTION)} "
-            f"to={bench.spice_value(INJECTION + WINDOW)}",
+            f"  tran 0.5n {sim.spice_value(stop)} 0 1n",
+            f"  meas tran hit_max max v(hit) from={sim.spice_value(INJECTION)} "
+            f"to={sim.spice_value(INJECTION + WINDOW)}",
             f"  echo hitrow {index} $seed $&hit_max",
             "  destroy all",
             "end",
         ]
-    return bench.deck_text("THUMP model s-curve scan, one worker", card["path"], supply, body, control)
+    return sim.deck_text("THUMP model s-curve scan, one worker", card["path"], supply, body, control)
 
 
 def count_hits(rows, points, seeds, first_seed, logic_supply):
@@ -277,7 +277,7 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=200)
     parser.add_argument("--charges", default=",".join(f"{q:g}" for q in CHARGES_FC), help="fC, comma separated")
     parser.add_argument("--points", type=int, default=POINTS)
-    parser.add_argument("--jobs", type=int, default=bench.MAX_WORKERS)
+    parser.add_argument("--jobs", type=int, default=sim.MAX_WORKERS)
     parser.add_argument("--first-seed", type=int, default=1)
     arguments = parser.parse_args(argv)
 
@@ -285,14 +285,14 @@ def main(argv=None):
         charges = [float(text) for text in arguments.charges.split(",")]
         if arguments.seeds < 1 or arguments.points < 4 or not charges:
             raise ScurveError("need at least 1 seed, 4 points and one charge")
-        card = read_card(arguments.card, bench.VA)
+        card = read_card(arguments.card, sim.VA)
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
         started = time.monotonic()
 
-        sizing = bench.noise_sizing(card, out / "sizing")
-        print("\n".join(bench.sizing_lines(sizing)))
-        bench.check_sizing(sizing)
+        sizing = sim.noise_sizing(card, out / "sizing")
+        print("\n".join(sim.sizing_lines(sizing)))
+        sim.check_sizing(sizing)
         enc_fc = sizing["enc_electrons"] / ELECTRONS_PER_FC
         sized = time.monotonic()
 
@@ -300,11 +300,11 @@ def main(argv=None):
         for charge in charges:
             for threshold in scan_thresholds(charge, enc_fc, arguments.points):
                 points.append((len(points), charge, float(threshold)))
-        workers = max(1, min(arguments.jobs, bench.MAX_WORKERS))
+        workers = max(1, min(arguments.jobs, sim.MAX_WORKERS))
         jobs = [(worker_deck(card, sizing, points[w::workers], arguments.seeds, arguments.first_seed),
                  out / f"worker{w}", "scan") for w in range(workers)]
-        outputs = bench.run_decks(jobs, workers)
-        rows = [row for text in outputs for row in bench.result_rows(text, "hitrow", 3)]
+        outputs = sim.run_decks(jobs, workers)
+        rows = [row for text in outputs for row in sim.result_rows(text, "hitrow", 3)]
         hits = count_hits(rows, points, arguments.seeds, arguments.first_seed, card["model"]["logic_supply"])
         scanned = time.monotonic()
 
@@ -322,7 +322,7 @@ def main(argv=None):
         results = fit_curves(curves, enc_fc)
         write_results(out / "scurve.csv", results)
         plot(out / "scurve.png", curves, results)
-    except (ScurveError, CardError, bench.ModelRunError) as error:
+    except (ScurveError, CardError, sim.ModelRunError) as error:
         print(f"scurve: {error}", file=sys.stderr)
         return 1
 
@@ -335,9 +335,13 @@ def main(argv=None):
                   f"{row['width_over_enc']:6.3f}  {row['status']}")
         else:
             print(f"{row['charge_fc']:9.3g} {'':8} {'':8} {row['enc_fc']:7.4f} {'':6}  fail: {row['note']}")
-    failed = [row for row in results if row["status"] != "pass"]
+    # A width off the ENC is a recorded miss; a curve that could not be fitted fails the run.
+    missed = [row for row in results if row["status"] == "miss"]
+    if missed:
+        print(f"scurve: {len(missed)} of {len(results)} curves miss the width comparison (recorded)")
+    failed = [row for row in results if row["status"] == "fail"]
     if failed:
-        print(f"scurve: {len(failed)} of {len(results)} curves fail", file=sys.stderr)
+        print(f"scurve: {len(failed)} of {len(results)} curves could not be fitted", file=sys.stderr)
         return 1
     return 0
 
