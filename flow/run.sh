@@ -25,7 +25,7 @@ mkdir -p "$out"
 # Place and route
 start=$(date +%s)
 if ! timeout 1200 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" THUMP_ROOT="$root" \
-        WORK_HOME="$out" NUM_CORES=2 < /dev/null > "$out/make.log" 2>&1; then
+        WORK_HOME="$out" NUM_CORES="${NUM_CORES:-2}" < /dev/null > "$out/make.log" 2>&1; then
     tail -n 30 "$out/make.log" >&2
     fail "the flow stopped, see $out/make.log"
 fi
