@@ -12,7 +12,7 @@ SEEDS ?= 200
 MODEL_BENCH := thump/model_bench.py thump/model_fit.py $(wildcard circuits/*.sp benches/*.inc benches/model_*.sp)
 MODEL_BENCH += benches/pulse.sp benches/noise.sp benches/servo_loop.sp
 
-.PHONY: all rtl model tables sim ramp crossings noise-bias check kit corner layout extract scurve model-runs
+.PHONY: all rtl model tables sim ramp crossings noise-bias check kit corner layout extract scurve model-runs logic flow
 
 all: rtl model
 
@@ -60,6 +60,13 @@ sim: corner kit rtl $(CORE_GDS)
 
 ramp: corner kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
+
+# the calibration logic: its own bench and reset test, then the stock OpenROAD flow
+logic: rtl
+	signoff sim $(CONFIG) logic --corner tt --out build/logic
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/flow
 
 # each block's shortest bench at the corners between the locked ones
 crossings: kit rtl $(CORE_GDS)

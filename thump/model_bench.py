@@ -125,7 +125,7 @@ def card(csa, shaper, input_level, output_limit, trim_step, offset, servo_tau, e
         "offset": offset,
     }
     body = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
-    return (f"* THUMP model card at {corner}, written by thump.model_bench from this folder's block runs\n"
+    return (f"* THUMP model card at {corner}, written by thump.model_bench from block runs at that corner\n"
             f".param enc_electrons={enc:.1f}\n"
             f".model thump thump_channel {body}\n")
 
