@@ -148,11 +148,13 @@ The project needs `signoff`, the sign-off command of this design flow. It judges
 specification at every corner from the benches in `benches/`; its last line is the verdict, and only
 SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, which CI prints.
 
-Other tools: ngspice 45 with the IHP SG13G2 models, Icarus Verilog (the logic runs inside ngspice
-through d_cosim), Yosys with read_slang and OpenSTA (logic power from the synthesised netlist),
-Python 3 with numpy, scipy, matplotlib and pytest, and for the drawn core gdstk in the Python that
-has the klayout module (the kit's PCells, `PYTHON_EXE`), with KLayout, Magic and Netgen behind
-signoff's DRC, extraction and LVS. The model will use OpenVAF; it does not exist yet.
+Other tools: ngspice 45 with the IHP SG13G2 models, OpenVAF (the channel model, compiled to OSDI
+by `make model`), Icarus Verilog (the logic runs inside ngspice through d_cosim, and alone in its
+own bench and reset test), Yosys with read_slang and OpenSTA (logic power from the synthesised
+netlist), the OpenROAD flow scripts at `$FLOW_HOME` with their ihp-sg13g2 platform (the logic's
+place and route), Python 3 with numpy, scipy, matplotlib and pytest, and for the drawn core gdstk
+in the Python that has the klayout module (the kit's PCells, `PYTHON_EXE`), with KLayout, Magic
+and Netgen behind signoff's DRC, extraction and LVS.
 
 ## Layout of the repository
 
@@ -161,9 +163,10 @@ signoff's DRC, extraction and LVS. The model will use OpenVAF; it does not exist
 | circuits/ | one hand-written subcircuit a block, and channel.sp, the analog top |
 | layout/ | core.py, the gdstk script that draws csa and shaper |
 | rtl/ | calibration.sv |
-| benches/ | the ngspice decks, their shared fixture and the d_cosim wrapper |
-| thump/ | tables, ENC from a noise spectrum, the noise-versus-bias sweep |
+| model/ | thump.va, the channel's Verilog-A model |
+| benches/ | the ngspice decks, their shared fixture, the d_cosim wrapper and the logic's SystemVerilog benches |
+| thump/ | tables, ENC from a noise spectrum, the noise-versus-bias sweep, the model bench and its fits, s-curves and model runs, the logic and flow benches' readers, the datasheet |
 | tests/ | pytest, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the channel configuration (thump.toml), the drawn core's (core.toml), the locked limits copy, and pending |
 | doc/ | design review table, design notes, plots |
-| flow/ | synthesis and power scripts for the logic |
+| flow/ | synthesis and power scripts for the logic, and the OpenROAD flow's configuration, SDC and run script |
