@@ -21,5 +21,13 @@ let charge_fc = -q_cal * 1e15
 let gain_mv_fc = (peak - baseline) * 1000 / charge_fc
 let peaking_ns = (t_peak - 200.5n) * 1e9
 print charge_fc gain_mv_fc peaking_ns
+
+* pulse shape for the datasheet, 150 to 450 ns at the simulator's own steps
+let window_first = mean(time lt 150n) * length(time)
+let window_last = length(time) - mean(time gt 450n) * length(time) - 1
+let pulse_time = time[window_first, window_last]
+let pulse_mv = vd[window_first, window_last] * 1000
+setscale pulse_time
+wrdata pulse_shape.txt pulse_mv
 .endc
 .end

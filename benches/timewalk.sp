@@ -43,5 +43,19 @@ let delay_small_ns = ($delay_small - 200.5n) * 1e9
 let delay_large_ns = (t_large - 200.5n) * 1e9
 let timewalk_ns = delay_small_ns - delay_large_ns
 print delay_small_ns delay_large_ns timewalk_ns
+
+* delay against charge for the datasheet, the two charges above and a few between
+echo charge_fc delay_ns > timewalk_delay.txt
+echo 1.25 $&delay_small_ns >> timewalk_delay.txt
+set delay_large = $&delay_large_ns
+foreach charge 1.5 2 3 5
+  alterparam qinj_fc = $charge
+  reset
+  tran 0.1n 500n
+  meas tran t_hit when v(hit)=$hit_level rise=1 from=200n
+  let delay_ns = (t_hit - 200.5n) * 1e9
+  echo $charge $&delay_ns >> timewalk_delay.txt
+end
+echo 10 $delay_large >> timewalk_delay.txt
 .endc
 .end

@@ -1,0 +1,265 @@
+import hashlib
+import json
+from pathlib import Path
+
+import pytest
+
+from thump import datasheet
+from thump.datasheet import DatasheetError, Value
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+# values.csv
+
+def test_read_values():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert values[0] == Value("gain", "tt", "", 54.607067111, "mV/fC")
+    assert values[2] == Value("csa_stability", "tt", "cdet=1p", 76.7136, "deg")
+    assert values[5].detail == "sample 2"
+    assert values[-1] == Value("startup_fast_hot", "fast", "temp=70 vdd=1.425", 0.70468, "us")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("54.607067111", "54.6x"), ":2: value '54.6x' is not a number"),
+    (lambda text: text.replace("48.800650344", "nan"), ":3: unparsed line"),
+    (lambda text: text.replace(",deg,schematic\n", ",deg\n", 1), ":4: 4 fields, expected 5"),
+    (lambda text: text.replace("row,where", "name,where"), ":1: header is"),
+    (lambda text: text.splitlines()[0] + "\n", "no values"),
+])
+def test_read_values_garbled(tmp_path, change, message):
+    path = tmp_path / "values.csv"
+    path.write_text(change((CASES / "values.csv").read_text()))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_read_values_missing(tmp_path):
+    with pytest.raises(DatasheetError, match="not found"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+# Worst of samples
+
+def samples(*numbers):
+    return [Value("row", "tt", f"sample {index}", number, "fC") for index, number in enumerate(numbers, start=1)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_under_a_max_is_the_highest(order):
+    picked = datasheet.worst(samples(0.046, 0.057, 0.001)[::order], maximum=0.1)
+    assert picked.value == 0.057
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_a_min_is_the_lowest(order):
+    picked = datasheet.worst(samples(76.7, 74.1, 88.2)[::order], minimum=45)
+    assert picked.value == 74.1
+
+
+def test_worst_needs_one_limit():
+    with pytest.raises(DatasheetError, match="lone min or a lone max"):
+        datasheet.worst(samples(1.0, 2.0), minimum=0, maximum=3)
+    with pytest.raises(DatasheetError, match="no values"):
+        datasheet.worst([], maximum=1)
+
+
+# cells.spice
+
+def test_read_cells():
+    cells = datasheet.read_cells(CASES / "cells.spice")
+    assert cells == {"csa": "extracted by Magic", "sg13g2_buf_1": "schematic", "bias_ref": "schematic"}
+
+
+def test_read_cells_garbled(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text((CASES / "cells.spice").read_text().replace("* bias_ref\n", ""))
+    with pytest.raises(DatasheetError, match="subcircuit bias_ref has no"):
+        datasheet.read_cells(path)
+    path.write_text("* nothing here\n")
+    with pytest.raises(DatasheetError, match="no subcircuits"):
+        datasheet.read_cells(path)
+    with pytest.raises(DatasheetError, match="not found"):
+        datasheet.read_cells(tmp_path / "absent.spice")
+
+
+def run_folder(tmp_path, bench, name, cells_text):
+    folder = tmp_path / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(cells_text)
+    return folder
+
+
+def test_netlist_of_a_bench(tmp_path):
+    extracted = (CASES / "cells.spice").read_text()
+    schematic = extracted.replace("* csa, extracted by Magic", "* csa")
+    run_folder(tmp_path, "pulse", "tt", extracted)
+    run_folder(tmp_path, "loop", "tt_cdet_1p", schematic)
+    run_folder(tmp_path, "loop", "tt_cdet_13p", schematic)
+    run_folder(tmp_path, "offset", "tt_sample_1", extracted)
+    run_folder(tmp_path, "offset", "tt_sample_2", schematic)
+    spec = tmp_path / "spec"
+    assert datasheet.netlist(spec, "pulse", "tt") == ("extracted", ("csa",))
+    assert datasheet.netlist(spec, "loop", "tt") == ("schematic", ())
+    assert datasheet.netlist(spec, "model", "tt") == ("model", ())
+    with pytest.raises(DatasheetError, match="runs differ"):
+        datasheet.netlist(spec, "offset", "tt")
+    with pytest.raises(DatasheetError, match="no run folder for slow"):
+        datasheet.netlist(spec, "pulse", "slow")
+
+
+# Rows of the table
+
+def test_row_lines(tmp_path):
+    cells = (CASES / "cells.spice").read_text()
+    for bench, name in (("pulse", "tt"), ("pulse", "slow"), ("loop", "tt_cdet_1p"), ("loop", "tt_cdet_13p"),
+                        ("offset", "tt_sample_1"), ("offset", "tt_sample_2"), ("offset", "tt_sample_3")):
+        run_folder(tmp_path, bench, name, cells)
+    values = datasheet.read_values(CASES / "values.csv")
+    statuses = {"gain": ("pass", ""), "offset_trimmed": ("fail", "")}
+    spec = tmp_path / "spec"
+
+    gain = {"name": "gain", "figure": "pulse.gain_mv_fc", "min": 40, "max": 65, "unit": "mV/fC"}
+    assert datasheet.row_lines(gain, values, spec, statuses) == [
+        ["gain", "40 to 65 mV/fC", "54.6", "48.8", "", "", "extracted", "met"]]
+
+    offset = {"name": "offset_trimmed", "figure": "offset.residual_fc", "max": 0.1, "unit": "fC", "samples": 16}
+    assert datasheet.row_lines(offset, values, spec, statuses) == [
+        ["offset_trimmed", "at most 0.1 fC", "0.0571 (worst of 3)", "", "", "", "extracted", "missed"]]
+
+    stability = {"name": "csa_stability", "figure": "loop.phase_margin_deg", "min": 45, "unit": "deg"}
+    lines = datasheet.row_lines(stability, values, spec, statuses)
+    assert [line[0] for line in lines] == ["csa_stability, cdet=1p", "csa_stability, cdet=13p"]
+    assert [line[2] for line in lines] == ["76.7", "88.2"]
+
+    stretch = {"name": "none_yet", "figure": "model.gain_error_pct", "max": 5, "stretch": True}
+    assert datasheet.row_lines(stretch, values, spec, statuses)[0][-1] == "stretch, gates nothing"
+    missing = {"name": "model_agreement", "figure": "model.gain_error_pct", "max": 5, "unit": "%"}
+    assert datasheet.row_lines(missing, values, spec, statuses)[0][-2:] == ["none", "not measured"]
+    assert datasheet.row_lines(missing, values, spec, statuses, {"model_agreement"})[0][-1] == "pending"
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"name": "a", "min": 40, "max": 65, "unit": "mV/fC"}) == "40 to 65 mV/fC"
+    assert datasheet.limit_text({"name": "a", "max": 1000, "unit": "e rms", "stretch": True}) == \
+        "at most 1000 e rms (stretch)"
+    assert datasheet.limit_text({"name": "a", "min": 0}) == "at least 0"
+    with pytest.raises(DatasheetError, match="no limit"):
+        datasheet.limit_text({"name": "a"})
+
+
+# Logs and tables
+
+def test_read_printed(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("avdd_mw = 9.8642780000e-01\npeak = 5.6e-02 at= 2.2e-07\nlogic: 120 cells\n")
+    assert datasheet.read_printed(log, "avdd_mw") == pytest.approx(0.986427)
+    assert datasheet.read_printed(log, "peak") == pytest.approx(0.056)
+    with pytest.raises(DatasheetError, match="printed 0 times"):
+        datasheet.read_printed(log, "dvdd_mw")
+    log.write_text("avdd_mw = 1.0\navdd_mw = 2.0\n")
+    with pytest.raises(DatasheetError, match="printed 2 times"):
+        datasheet.read_printed(log, "avdd_mw")
+    log.write_text("avdd_mw = x\n")
+    with pytest.raises(DatasheetError, match=":1: unparsed value"):
+        datasheet.read_printed(log, "avdd_mw")
+    with pytest.raises(DatasheetError, match="not found"):
+        datasheet.read_printed(tmp_path / "absent.log", "avdd_mw")
+
+
+def test_read_columns(tmp_path):
+    rows = datasheet.read_columns(CASES / "offset_codes.txt", ("code", "trip_fc"))
+    assert rows == [(0.0, 0.79), (1.0, 0.69), (2.0, 0.595)]
+
+    path = tmp_path / "pulse_shape.txt"
+    path.write_text(" 1.5005e-07  9.56e-03 \n 1.5015e-07  9.57e-03 \n")
+    assert datasheet.read_columns(path) == [(1.5005e-07, 9.56e-03), (1.5015e-07, 9.57e-03)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("charge_fc delay_ns\n0 0.79\n1 0.69\n", ":1: header is"),
+    ("code trip_fc\n0 0.79\n1 x\n", ":3: unparsed line"),
+    ("code trip_fc\n0 0.79\n1\n", ":3: 1 fields, expected 2"),
+    ("code trip_fc\n0 0.79\n", "1 rows, expected at least 2"),
+])
+def test_read_columns_garbled(tmp_path, text, message):
+    path = tmp_path / "offset_codes.txt"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_columns(path, ("code", "trip_fc"))
+
+
+def test_read_columns_missing(tmp_path):
+    with pytest.raises(DatasheetError, match="not found"):
+        datasheet.read_columns(tmp_path / "timewalk_delay.txt", ("charge_fc", "delay_ns"))
+
+
+def test_read_pending(tmp_path):
+    assert datasheet.read_pending(CASES / "pending") == [
+        ("thump:spec:model_agreement", "the Verilog-A model and its bench are not written yet"),
+        ("scurves", "make scurve is not built yet"),
+    ]
+    path = tmp_path / "pending"
+    path.write_text("datasheet\n")
+    with pytest.raises(DatasheetError, match="row without a reason"):
+        datasheet.read_pending(path)
+
+
+# Run identity
+
+def test_changed_inputs(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n")
+    (tmp_path / "other.sp").write_text("title\n")
+    (tmp_path / "csa.gds").write_text("built\n")
+    digest = hashlib.sha256(b"title\n").hexdigest()
+    report = {"inputs": {"deck.sp": digest, "other.sp": digest, "gone.sp": digest, "csa.gds": digest}}
+    tracked = {"deck.sp", "other.sp", "gone.sp"}
+    assert datasheet.changed_inputs(report, tmp_path, tracked) == (["gone.sp"], ["csa.gds"])
+    (tmp_path / "other.sp").write_text("changed\n")
+    assert datasheet.changed_inputs(report, tmp_path, tracked) == (["gone.sp", "other.sp"], ["csa.gds"])
+    assert datasheet.changed_inputs(report, tmp_path) == (["csa.gds", "gone.sp", "other.sp"], [])
+    with pytest.raises(DatasheetError, match="lists no inputs"):
+        datasheet.changed_inputs({}, tmp_path)
+
+
+def test_read_report(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {}, "inputs": {}}))
+    assert datasheet.read_report(path)["verdict"] == "OPEN"
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(DatasheetError, match="no 'inputs'"):
+        datasheet.read_report(path)
+    path.write_text("{")
+    with pytest.raises(DatasheetError, match="report.json"):
+        datasheet.read_report(path)
+    with pytest.raises(DatasheetError, match="not found"):
+        datasheet.read_report(tmp_path / "absent.json")
+
+
+# README
+
+def test_readme_parts(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text("# X\n\n## Ports\n\n| Port | Kind |\n|---|---|\n| IN | analog |\n\n"
+                    "## Operation\n\nHold RST_N low.\nThen release it.\n\nSpecial cases.\n\n## Set-up\n")
+    ports, operation = datasheet.readme_parts(path)
+    assert ports == "| Port | Kind |\n|---|---|\n| IN | analog |"
+    assert operation == "Hold RST_N low. Then release it."
+    path.write_text("# X\n\n## Ports\n\n| Port | Kind |\n")
+    with pytest.raises(DatasheetError, match="no '## Operation' section"):
+        datasheet.readme_parts(path)
+
+
+# Model results
+
+def test_model_result(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    assert datasheet.model_result("build/scurve/scurve") is None
+    folder = tmp_path / "build" / "scurve"
+    folder.mkdir(parents=True)
+    (folder / "scurve.csv").write_text("# made by make scurve\ncorner,threshold_fc,width_fc\ntt,1.0,0.09\n")
+    with pytest.raises(DatasheetError, match="without the other"):
+        datasheet.model_result("build/scurve/scurve")
+    (folder / "scurve.png").write_bytes(b"png")
+    png, rows = datasheet.model_result("build/scurve/scurve")
+    assert rows == [["corner", "threshold_fc", "width_fc"], ["tt", "1.0", "0.09"]]
