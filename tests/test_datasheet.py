@@ -14,10 +14,10 @@ CASES = Path(__file__).parent / "cases" / "datasheet"
 
 def test_read_values():
     values = datasheet.read_values(CASES / "values.csv")
-    assert values[0] == Value("gain", "tt", "", 54.607067111, "mV/fC")
-    assert values[2] == Value("csa_stability", "tt", "cdet=1p", 76.7136, "deg")
+    assert values[0] == Value("gain", "tt", "", 54.607067111, "mV/fC", "schematic")
+    assert values[2] == Value("csa_stability", "tt", "cdet=1p", 76.7136, "deg", "schematic")
     assert values[5].detail == "sample 2"
-    assert values[-1] == Value("startup_fast_hot", "fast", "temp=70 vdd=1.425", 0.70468, "us")
+    assert values[-1] == Value("startup_fast_hot", "fast", "temp=70 vdd=1.425", 0.70468, "us", "schematic")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -263,3 +263,39 @@ def test_model_result(tmp_path, monkeypatch):
     (folder / "scurve.png").write_bytes(b"png")
     png, rows = datasheet.model_result("build/scurve/scurve")
     assert rows == [["corner", "threshold_fc", "width_fc"], ["tt", "1.0", "0.09"]]
+
+
+# Plots and command
+
+def test_plot_size(tmp_path):
+    import matplotlib.image
+
+    path = tmp_path / "datasheet_timewalk.png"
+    curves = {"tt": [(1.25, 22.2), (2.0, 16.1), (10.0, 10.1)], "slow": [(1.25, 22.9), (2.0, 16.8), (10.0, 10.3)]}
+    datasheet.plot_curves(path, curves, "charge (fC)", "delay (ns)", "test", marker="o")
+    assert matplotlib.image.imread(path).shape[:2] == (400, 600)
+    assert path.stat().st_size < datasheet.PLOT_LIMIT_BYTES
+
+    path = tmp_path / "datasheet_trim.png"
+    samples = {corner: [[(code, 0.7 - 0.1 * code) for code in range(16)]] for corner in datasheet.CORNERS}
+    datasheet.plot_trim(path, samples)
+    assert matplotlib.image.imread(path).shape[:2] == (400, 600)
+
+
+def test_command_without_run(tmp_path, capsys):
+    assert datasheet.main(["--run", str(tmp_path / "thump"), "--out", str(tmp_path / "doc")]) == 1
+    assert "report.json: not found" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+def test_bench_label(tmp_path):
+    extracted = (CASES / "cells.spice").read_text()
+    for corner in datasheet.CORNERS:
+        run_folder(tmp_path, "pulse", corner, extracted)
+        run_folder(tmp_path, "loop", corner, extracted.replace("* csa, extracted by Magic", "* csa"))
+    spec = tmp_path / "spec"
+    assert datasheet.bench_label(spec, "pulse") == "extracted csa, other cells from schematics"
+    assert datasheet.bench_label(spec, "loop") == "schematics alone"
+    (spec / "loop" / "fast" / "cells.spice").write_text(extracted)
+    with pytest.raises(DatasheetError, match="corners differ"):
+        datasheet.bench_label(spec, "loop")

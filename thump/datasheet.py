@@ -30,6 +30,7 @@ MODEL_RESULTS = (
     ("Tail after a large hit", "build/model_runs/large_hit_tail", "the model's large-hit runs"),
 )
 MODEL_BENCHES = ("model",)
+MODEL_ROWS_SHOWN = 40
 
 PULSE_FILE = "pulse_shape.txt"
 TIMEWALK_FILE = "timewalk_delay.txt"
@@ -49,6 +50,7 @@ class Value:
     detail: str
     value: float
     unit: str
+    netlist: str = ""
 
 
 def split_where(where):
@@ -82,7 +84,8 @@ def read_values(path):
             if not math.isfinite(value) or not fields[0].strip():
                 raise DatasheetError(f"{path}:{number}: unparsed line: {','.join(fields)!r}")
             corner, detail = split_where(fields[1])
-            values.append(Value(fields[0].strip(), corner, detail, value, fields[3].strip()))
+            netlist_column = fields[4].strip() if len(fields) > 4 else ""
+            values.append(Value(fields[0].strip(), corner, detail, value, fields[3].strip(), netlist_column))
     if not values:
         raise DatasheetError(f"{path}: no values")
     return values
@@ -140,31 +143,45 @@ def bench_folders(spec_dir, bench, corner):
 
 
 def netlist(spec_dir, bench, corner):
-    """'extracted' or 'schematic' for one bench at one corner, and the extracted cells."""
+    """'extracted', 'schematic' or 'model' for one bench at one corner, and its extracted cells."""
+    return netlist_cells(spec_dir, bench, corner)[:2]
+
+
+def netlist_cells(spec_dir, bench, corner):
+    """As netlist, with the cells simulated from their schematics too."""
     if bench in MODEL_BENCHES:
-        return "model", ()
+        return "model", (), ()
     folders = bench_folders(spec_dir, bench, corner)
     if not folders:
         raise DatasheetError(f"{Path(spec_dir) / bench}: no run folder for {corner}")
     seen = set()
     for folder in folders:
         cells = read_cells(folder / "cells.spice")
-        seen.add(tuple(sorted(name for name, source in cells.items() if source != "schematic")))
+        seen.add((tuple(sorted(name for name, source in cells.items() if source != "schematic")),
+                  tuple(sorted(name for name, source in cells.items() if source == "schematic"))))
     if len(seen) != 1:
         raise DatasheetError(f"{bench} at {corner}: runs differ in which cells are extracted")
-    extracted = seen.pop()
-    return ("extracted" if extracted else "schematic"), extracted
+    extracted, schematic = seen.pop()
+    return ("extracted" if extracted else "schematic"), extracted, schematic
+
+
+def words(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def bench_label(spec_dir, bench):
     """Words for a bench's netlists over the corners, as its run folders show them."""
-    seen = {netlist(spec_dir, bench, corner) for corner in CORNERS}
+    seen = {netlist_cells(spec_dir, bench, corner) for corner in CORNERS}
     if len(seen) != 1:
         raise DatasheetError(f"{bench}: the corners differ in which cells are extracted")
-    kind, cells = seen.pop()
-    if kind == "extracted":
-        return f"extracted {' and '.join(cells)}, other blocks from schematics"
-    return "the Verilog-A model" if kind == "model" else "schematics alone"
+    kind, extracted, schematic = seen.pop()
+    if kind == "model":
+        return "the Verilog-A model"
+    if not extracted:
+        return "schematics alone"
+    label = f"extracted {words(extracted)}"
+    return label + (", other cells from schematics" if schematic else "")
 
 
 # Run identity
@@ -531,11 +548,20 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
 
     pulses = corner_curves(spec_dir, "pulse", PULSE_FILE)
     delays = corner_curves(spec_dir, "timewalk", TIMEWALK_FILE, ("charge_fc", "delay_ns"))
+    charges = [charge for charge, _ in delays["tt"]]
+    for corner, points in delays.items():
+        if [charge for charge, _ in points] != charges:
+            raise DatasheetError(f"timewalk at {corner}: charges differ from those at tt")
     trims = trim_curves(spec_dir)
     power_log = spec_dir / "power" / "tt"
-    power = {name: read_printed(power_log / "run.log", name) for name in ("avdd_mw", "dvdd_mw", "analog_mw")}
+    power = {name: read_printed(power_log / "run.log", name) for name in ("avdd_mw", "dvdd_mw")}
     power.update({name: read_printed(power_log / "post.log", name) for name in ("logic_mw", "total_mw")})
     ports, operation = readme_parts(ROOT / "README.md")
+
+    by_row = {row["name"]: bench_of(row) for row in rows}
+    disagree = [entry for entry in values if entry.row in by_row and entry.netlist == "schematic"
+                and by_row[entry.row] not in MODEL_BENCHES
+                and netlist(spec_dir, by_row[entry.row], entry.corner)[0] == "extracted"]
 
     labels = {bench: bench_label(spec_dir, bench) for bench in ("pulse", "timewalk", "offset")}
     labels["bias"] = bench_label(Path(noise_dir) / "bias" / "spec", "noise")
@@ -594,8 +620,10 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
            if built else ".")
         + (f" The run's specification check took {spec_seconds:.0f} s." if spec_seconds else ""),
         "",
-        f"Each bench's netlists are read from the run's cells.spice, not from the netlist column of values.csv, "
-        f"which reads 'schematic' for every row. In this run {' and '.join(extracted) or 'no cell'} "
+        f"Each bench's netlists are read from the run's cells.spice, not from the netlist column of values.csv"
+        + (f", which reads 'schematic' for {len(disagree)} values whose bench ran with extracted cells. "
+           if disagree else ", which agrees with cells.spice here. ")
+        + f"In this run {' and '.join(extracted) or 'no cell'} "
         f"{'are' if len(extracted) != 1 else 'is'} simulated from {' and '.join(sources) or 'no'} extraction, "
         f"and {', '.join(schematic)} from their schematics. A row marked \"extracted\" ran with the extracted "
         "cells and the other blocks' schematics, one marked \"schematic\" with schematics alone, and one marked "
@@ -627,16 +655,17 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
     lines.append(markdown_table(header, [line for row in locked for line in row_lines(row, values, spec_dir, statuses, pending_rows)]))
     lines += ["", "## The project's own rows", ""]
     own_lines = [line for row in own for line in row_lines(row, values, spec_dir, statuses, pending_rows)]
-    for entry in core_values:
-        core_status = row_statuses(core_report).get(entry.row, ("", ""))[0]
-        cells = [figure_text(entry.value) if corner == entry.corner else "" for corner in CORNERS]
-        own_lines.append([f"{entry.row} (csa and shaper alone, core run)", "40 to 65 mV/fC", *cells,
-                          "extracted", {"pass": "met", "fail": "missed"}.get(core_status, core_status)])
-    lines.append(markdown_table(header, merge_core(own_lines)))
+    core_spec = Path(core_dir) / "spec"
+    core_rows = load_config(ROOT / "signoff" / "core.toml").get("spec", [])
+    for row in core_rows:
+        for line in row_lines(row, core_values, core_spec, row_statuses(core_report)):
+            own_lines.append([f"{line[0]} (core run)", *line[1:]])
+    core_benches = sorted({bench_of(row) for row in core_rows})
+    lines.append(markdown_table(header, own_lines))
     lines += [
         "",
-        f"The core run (`signoff run signoff/core.toml`, verdict {core_report['verdict']}) simulates the csa and "
-        "the shaper alone from their extraction.",
+        f"The core run (`signoff run signoff/core.toml`, verdict {core_report['verdict']}) simulates "
+        + "; ".join(f"its {bench} bench with {bench_label(core_spec, bench)}" for bench in core_benches) + ".",
         "",
     ]
 
@@ -653,7 +682,7 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
             ("DVDD in the transient, the discriminator's output stage and the bench's standard cells",
              f"{power['dvdd_mw']:.3f}", "power bench, transient"),
             ("calibration logic, one calibration", f"{power['logic_mw']:.3f}", "OpenSTA, typical Liberty"),
-            ("total", f"{power['total_mw']:.3f}", "power bench"),
+            ("total", f"{power['total_mw']:.3f}", "power bench and its post script"),
         ]),
         "",
     ]
@@ -705,7 +734,7 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
         "",
         markdown_table(("Charge (fC)", *CORNERS),
                        [(f"{charge:g}", *(f"{dict(delays[corner])[charge]:.1f}" for corner in CORNERS))
-                        for charge, _ in delays["tt"]]),
+                        for charge in charges]),
         "",
         "![timewalk](datasheet_timewalk.png)",
         "",
@@ -721,8 +750,10 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
         shutil.copyfile(png, target)
         if target.stat().st_size > PLOT_LIMIT_BYTES:
             raise DatasheetError(f"{png}: {target.stat().st_size} bytes, more than {PLOT_LIMIT_BYTES}")
-        lines += [f"From {stem}.csv and .png ({made_by}), on the Verilog-A model.", "",
-                  markdown_table(table[0], table[1:]), "", f"![{title}]({target.name})", ""]
+        shown = table[1:MODEL_ROWS_SHOWN + 1]
+        more = f" The table gives the first {len(shown)} of its {len(table) - 1} rows." if len(table) - 1 > len(shown) else ""
+        lines += [f"From {stem}.csv and .png ({made_by}), on the Verilog-A model.{more}", "",
+                  markdown_table(table[0], shown), "", f"![{title}]({target.name})", ""]
     lines += [
         "### Layouts",
         "",
@@ -741,17 +772,6 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
     ]
     (out_dir / "datasheet.md").write_text("\n".join(lines))
     return out_dir / "datasheet.md"
-
-
-def merge_core(lines):
-    """Core rows at several corners into one line."""
-    merged = []
-    for line in lines:
-        if merged and merged[-1][0] == line[0] and "core run" in line[0]:
-            merged[-1] = [old or new for old, new in zip(merged[-1], line)]
-        else:
-            merged.append(line)
-    return merged
 
 
 def readme_section(text, heading):
