@@ -134,31 +134,14 @@ let lsb_fc = ($trip_0 - $trip_15) * 1000 / 15 / $gain
 echo final_code = $code
 print untrimmed_signed_fc untrimmed_fc residual_signed_fc residual_fc residual_1fc_fc lsb_fc
 
-* zero-charge trip point at every trim code with HALF low, for the datasheet, reloaded after the
-* transients. The coarse sweep spans codes 0 and 15 with 20 mV to spare, to keep the scan short.
-reset
-alter v_half dc = 0
-alter v_thn dc = 1.0
-alter @i_shift[pwl] = [ 0 0 1u 0 ]
-op
-let scan_low = $trip_15 - 20m
-let scan_high = $trip_0 + 20m
-set scan_low = $&scan_low
-set scan_high = $&scan_high
-echo code trip_fc > offset_codes.txt
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach bit 3 2 1 0
-    let level = $logic_high * (floor($code / 2 ^ $bit) - 2 * floor($code / 2 ^ ($bit + 1)))
-    alter v_trim$bit dc = $&level
-  end
-  dc v_thp $scan_low $scan_high 4m
-  meas dc coarse when v(hit)=$hit_level fall=1
-  let low = coarse - 4m
-  let high = coarse + 4m
-  dc v_thp $&low $&high 0.1m
-  meas dc trip_code when v(hit)=$hit_level fall=1
-  let trip_fc = (trip_code - 1.0) * 1000 / $gain
-  echo $code $&trip_fc >> offset_codes.txt
-end
+* trip points of the codes measured above, for the datasheet
+let trip_0_fc = ($trip_0 - 1.0) * 1000 / $gain
+let trip_15_fc = ($trip_15 - 1.0) * 1000 / $gain
+let trip_final_fc = ($trip_final - 1.0) * 1000 / $gain
+echo code half trip_fc > offset_codes.txt
+echo 0 0 $&trip_0_fc >> offset_codes.txt
+echo 8 0 $&untrimmed_signed_fc >> offset_codes.txt
+echo 15 0 $&trip_15_fc >> offset_codes.txt
+echo $code 1 $&trip_final_fc >> offset_codes.txt
 .endc
 .end

@@ -168,8 +168,8 @@ def test_read_printed(tmp_path):
 
 
 def test_read_columns(tmp_path):
-    rows = datasheet.read_columns(CASES / "offset_codes.txt", ("code", "trip_fc"))
-    assert rows == [(0.0, 0.79), (1.0, 0.69), (2.0, 0.595)]
+    rows = datasheet.read_columns(CASES / "offset_codes.txt", datasheet.TRIM_HEADER)
+    assert rows == [(0.0, 0.0, 0.7961), (8.0, 0.0, -0.0979), (15.0, 0.0, -0.8961), (7.0, 1.0, 0.0085)]
 
     path = tmp_path / "pulse_shape.txt"
     path.write_text(" 1.5005e-07  9.56e-03 \n 1.5015e-07  9.57e-03 \n")
@@ -178,15 +178,15 @@ def test_read_columns(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("charge_fc delay_ns\n0 0.79\n1 0.69\n", ":1: header is"),
-    ("code trip_fc\n0 0.79\n1 x\n", ":3: unparsed line"),
-    ("code trip_fc\n0 0.79\n1\n", ":3: 1 fields, expected 2"),
-    ("code trip_fc\n0 0.79\n", "1 rows, expected at least 2"),
+    ("code half trip_fc\n0 0 0.79\n8 0 x\n", ":3: unparsed line"),
+    ("code half trip_fc\n0 0 0.79\n8 0\n", ":3: 2 fields, expected 3"),
+    ("code half trip_fc\n0 0 0.79\n", "1 rows, expected at least 2"),
 ])
 def test_read_columns_garbled(tmp_path, text, message):
     path = tmp_path / "offset_codes.txt"
     path.write_text(text)
     with pytest.raises(DatasheetError, match=message):
-        datasheet.read_columns(path, ("code", "trip_fc"))
+        datasheet.read_columns(path, datasheet.TRIM_HEADER)
 
 
 def test_read_columns_missing(tmp_path):
@@ -277,7 +277,7 @@ def test_plot_size(tmp_path):
     assert path.stat().st_size < datasheet.PLOT_LIMIT_BYTES
 
     path = tmp_path / "datasheet_trim.png"
-    samples = {corner: [[(code, 0.7 - 0.1 * code) for code in range(16)]] for corner in datasheet.CORNERS}
+    samples = {corner: [[(0, 0, 0.7), (8, 0, -0.1), (15, 0, -0.8), (7, 1, 0.0)]] for corner in datasheet.CORNERS}
     datasheet.plot_trim(path, samples)
     assert matplotlib.image.imread(path).shape[:2] == (400, 600)
 

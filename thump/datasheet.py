@@ -35,6 +35,7 @@ MODEL_ROWS_SHOWN = 40
 PULSE_FILE = "pulse_shape.txt"
 TIMEWALK_FILE = "timewalk_delay.txt"
 TRIM_FILE = "offset_codes.txt"
+TRIM_HEADER = ("code", "half", "trip_fc")
 
 
 class DatasheetError(RuntimeError):
@@ -389,7 +390,8 @@ def plot_curves(path, curves, xlabel, ylabel, title, marker=None):
 
 
 def plot_trim(path, samples):
-    """samples: corner to a list of (code, trip) lists, one a sample; one panel a corner."""
+    """samples: corner to a list of (code, half, trip) lists, one a sample; one panel a corner. HALF low
+    points are joined, the HALF high point (the search's final setting) is a dot."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -397,14 +399,18 @@ def plot_trim(path, samples):
     figure, panels = plt.subplots(2, 2, figsize=PLOT_SIZE, dpi=PLOT_DPI, sharex=True, sharey=True)
     for axes, (corner, curves) in zip(panels.flat, samples.items()):
         for points in curves:
-            axes.plot([x for x, _ in points], [y for _, y in points], linewidth=0.6, alpha=0.7)
+            low = [(code, trip) for code, half, trip in points if half == 0]
+            high = [(code, trip) for code, half, trip in points if half != 0]
+            line, = axes.plot([x for x, _ in low], [y for _, y in low], linewidth=0.6, alpha=0.7)
+            axes.plot([x for x, _ in high], [y for _, y in high], marker="o", markersize=3, linestyle="none",
+                      color=line.get_color())
         axes.axhline(0, color="gray", linewidth=0.8)
         axes.set_title(f"{corner}, {len(curves)} samples", fontsize=8)
         axes.grid(True, alpha=0.3)
         axes.tick_params(labelsize=7)
         axes.set_xticks([0, 4, 8, 12, 15])
     for axes in panels[1]:
-        axes.set_xlabel("TRIM code, HALF low", fontsize=8)
+        axes.set_xlabel("TRIM code", fontsize=8)
     for axes in panels[:, 0]:
         axes.set_ylabel("trip (fC)", fontsize=8)
     figure.suptitle("VTHP - VTHN where HIT falls at zero charge, offset bench", fontsize=9)
@@ -484,13 +490,13 @@ def corner_curves(spec_dir, bench, filename, header=None):
 
 
 def trim_curves(spec_dir):
-    """Corner to one (code, threshold) list a mismatch sample."""
+    """Corner to one (code, half, trip) list a mismatch sample."""
     curves = {}
     for corner in CORNERS:
         folders = [path for path in bench_folders(spec_dir, "offset", corner) if "_sample_" in path.name]
         if not folders:
             raise DatasheetError(f"{Path(spec_dir) / 'offset'}: no sample folders for {corner}")
-        curves[corner] = [read_columns(folder / TRIM_FILE, ("code", "trip_fc")) for folder in folders]
+        curves[corner] = [read_columns(folder / TRIM_FILE, TRIM_HEADER) for folder in folders]
     return curves
 
 
@@ -720,10 +726,11 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
         "",
         "### Threshold against the trim code",
         "",
-        "The threshold (VTHP - VTHN, in fC of the sample's own gain) at which HIT falls with no charge, at "
-        "every TRIM code with HALF low, for each mismatch sample of the offset bench in the sign-off run. It "
-        "falls by one trim step a code, so the channel's zero-charge threshold rises by the same step. The "
-        f"search picks the code nearest zero, then sets HALF ({labels['offset']}).",
+        "The threshold (VTHP - VTHN, in fC of the sample's own gain) at which HIT falls with no charge, for "
+        "each mismatch sample of the offset bench in the sign-off run. The lines join TRIM codes 0, 8 and 15 "
+        "with HALF low, the codes that the bench sweeps, and the dot is the code that the search's rule picks, "
+        "with HALF high. The trip falls by one trim step a code, so the channel's zero-charge threshold rises "
+        f"by the same step ({labels['offset']}).",
         "",
         "![threshold against trim code](datasheet_trim.png)",
         "",
