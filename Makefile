@@ -9,10 +9,12 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/csa.gds build/layout/shaper.gds
 CARD ?= build/model_card_$(CORNER).sp
 SEEDS ?= 200
+NOISE_CODES := 14,18,22,26,30
+NOISE_CDETS := 2p,6p,13p,20p
 MODEL_BENCH := thump/model_bench.py thump/model_fit.py $(wildcard circuits/*.sp benches/*.inc benches/model_*.sp)
 MODEL_BENCH += benches/pulse.sp benches/noise.sp benches/servo_loop.sp
 
-.PHONY: all rtl model tables sim ramp crossings noise-bias check kit corner layout extract scurve model-runs logic flow
+.PHONY: all rtl model tables sim ramp crossings noise-bias check kit corner layout extract scurve model-runs logic flow datasheet
 
 all: rtl model
 
@@ -52,8 +54,18 @@ tables: kit
 corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-noise-bias: kit
-	$(PYTHON) -m thump.noise_bias build/noise_bias doc
+# noise bench over BIAS codes and strip capacitances, four corners, extracted core, 2 runs at a time
+noise-bias: kit rtl $(CORE_GDS)
+	signoff sim $(CONFIG) noise --corner tt,slow,cold,fast --at bias_code=$(NOISE_CODES) -j 2 --out build/noise_bias/bias
+	signoff sim $(CONFIG) noise --corner tt,slow,cold,fast --at cdet=$(NOISE_CDETS) -j 2 --out build/noise_bias/cdet
+	$(PYTHON) -m thump.noise_bias build/noise_bias
+
+# from the last sign-off runs, made first where there is none
+datasheet: kit rtl model $(CORE_GDS)
+	test -f build/signoff/core/report.json || signoff run signoff/core.toml -j 2 || test -f build/signoff/core/report.json
+	test -f build/signoff/thump/report.json || signoff run $(CONFIG) -j 2 || test -f build/signoff/thump/report.json
+	test -f build/noise_bias/enc_bias.csv -a -f build/noise_bias/enc_cdet.csv || $(MAKE) noise-bias
+	$(PYTHON) -m thump.datasheet
 
 sim: corner kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) channel --corner $(CORNER)
