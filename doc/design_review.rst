@@ -37,7 +37,10 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - RST_N is released at least 1 ms after the supplies with a strip connected (README). The
        benches start from the strip's DC operating point.
      - a run with reset released early and late
-     - not run yet (listed in signoff/pending)
+     - on the model (tt card of the model bench), the threshold moves by -0.42, -0.24, -0.087,
+       -0.002 and +0.004 fC after the strip settles, with reset released 20, 50, 100, 200 us and
+       1 ms after power-up, so 200 us is enough and the README's 1 ms leaves five times that
+       (make model-runs on 66d5c0f)
    * - 3
      - Stage 1's base current through the 130 kohm low-pass resistor is a systematic offset of
        0.6 to 2.3 fC.
@@ -91,7 +94,9 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - yield on 0.1 fC in use
      - 32 clocks kept; the ZTC step removes the growth at slow
      - the model's calibration runs with transient noise
-     - not run yet; the model is not built (signoff/pending)
+     - 156 calibrations at each corner's card, offsets drawn with sigma 0.035 fC plus six across
+       the range: residual sigma 0.037 fC and none above 0.1 fC at tt (752 e), 0.046 fC and 2 of
+       156 (1.3 %) above 0.1 fC at slow (969 e), worst 0.126 fC (make model-runs on 66d5c0f)
    * - 10
      - At slow the csa level Vbe + Ib Rf leaves the load in triode at the top codes.
      - limits the bias range at slow
@@ -184,9 +189,10 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - blocks gain and peaking_time
      - pairs of 100 um2 a device (0.17 pF a side); stage 2's cmim reduced from 1.05 pF to 0.69 pF,
        which also takes up the drawn wiring
-     - pulse bench, every corner, extracted core; the model bench (not built yet)
+     - pulse bench, every corner, extracted core; the model bench
      - gain 48.8 to 57.0 mV/fC and Tp 19.8 to 28.5 ns over the corners, 23.9 ns at tt (.ci/run
-       on a5a60fd); the model bench is not built yet (signoff/pending)
+       on a5a60fd); the model, fed by the shaper loaded by the thresh_amp, is within 0.23 to 0.71 %
+       of the pulse gain (model bench at each corner on 0a1c187)
    * - T3
      - A fast servo mode starting from a railed integrator settles in up to 6.2 us, against the 2 us
        start-up row.
@@ -201,7 +207,9 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - threshold shift in use
      - a loop of 60 to 70 us
      - model runs of the tail after 40 fC and 100 fC hits and of the shift against the hit rate
-     - not run yet; the model is not built (signoff/pending)
+     - 10 us after a 40 fC hit the baseline is 0.82 mV off (0.015 fC), after 100 fC 3.1 mV
+       (0.057 fC); 4 fC hits move it by -0.032 fC at 400 kHz and -0.18 fC at 1 MHz, a third of the
+       plan's estimate at 400 kHz (make model-runs on 66d5c0f, tt card)
    * - T5
      - The correction stage's noise reaches stage 2 unfiltered (37 e for one PMOS source), and a PTAT
        correction current covers only about 4 sigma of the offset at fast and cold.

@@ -84,12 +84,44 @@ collector and base shot noise with rbb together), then the two halves of Rf (178
 servo adds 52 to 62 e in quadrature, under 0.7 % of the noise power (noise bench, post.log of the
 same run). At slow the stretch ENC row holds by 3 %, short of the 10 % margin aimed at: the input
 transistor's shot noise at 70 C is most of it at the default BIAS code 26, and the first cut's
-`make noise-bias` put the slow optimum at code 17, about 30 e lower (schematics, doc/noise_bias.csv).
+`make noise-bias` put the slow optimum at code 17, about 30 e lower (schematics). A reduced run of the
+new sweep on the extracted core gave 945 e at code 20 against 969 e at code 26 at slow.
 
 The whole channel calibrates and detects at every corner, and every transistor row of the
-specification is met, the stretch rows for ENC and for the untrimmed offset too. The rows still open
-are those of the parts not built yet (the Verilog-A model and its bench, the logic's own bench and
-reset test, the OpenROAD flow); they stand in `signoff/pending`, which `.ci/run` prints.
+specification is met, the stretch rows for ENC and for the untrimmed offset too. The results of the
+model, the logic's bench and reset test and the OpenROAD flow are given below. What is still open
+stands in `signoff/pending`, which `.ci/run` prints.
+
+## Model, logic and flow
+
+The channel model (model/thump.va, OpenVAF) takes its parameters from block runs that the `model`
+bench makes at each corner: the csa alone loaded by the shaper (charge gain, decay, rise), the shaper
+alone driven at its input (midband gain, pole-zero, two fast poles, the copy's high-pass, the output
+limit), the trim step and offset from DC trip points at every code, the servo's time constant and the
+ENC. Its predicted pulse gain is within 0.23, 0.39, 0.61 and 0.71 % of the transistor pulse bench at
+tt, slow, cold and fast (`.ci/run` on a clean clone of 951c5d0, SIGNOFF PASS thump with 24 of 24
+rows and 3 of 3 faults).
+
+Model runs (`make scurve SEEDS=200` and `make model-runs` on 66d5c0f, cards from the model bench at tt
+and slow):
+
+| Run | Result |
+|---|---|
+| s-curves at 0.5, 1 and 2 fC, 200 seeds a point, noise sized to 752 e | 50 % points 0.579, 1.043, 2.002 fC; widths 0.76, 0.85, 0.88 of the ENC (outside the 10 % the comparison allows, listed in pending) |
+| 156 calibrations with noise, tt (752 e) | residual sigma 0.037 fC, worst 0.086 fC, none above 0.1 fC |
+| 156 calibrations with noise, slow (969 e) | residual sigma 0.046 fC, worst 0.126 fC, 2 above 0.1 fC (1.3 %) |
+| reset released 20, 50, 100, 200 us and 1 ms after power-up with the strip | threshold moves by -0.42, -0.24, -0.087, -0.002 and +0.004 fC once the strip has settled |
+| baseline against the rate of 4 fC hits | -0.032 fC at 400 kHz, -0.10 fC at 700 kHz, -0.18 fC at 1 MHz |
+| tail after a 40 fC and a 100 fC hit | 0.015 and 0.057 fC after 10 us, 0.010 and 0.035 fC after 50 us |
+
+The model has no SETTLE_N, so its time zero is both power-up and the settle release. The strip run
+shows that 200 us after power-up is enough in the model; the 1 ms that RST_N waits after SETTLE_N
+leaves five times that.
+
+The logic passes its own self-checking bench (24 cases, 144 checks, 0 failures) and the reset test in
+Icarus on the RTL and the synthesised netlist (0 unknown outputs). The stock OpenROAD flow routes it
+with 0 violations, setup slack 18.28 ns at the slow Liberty corner and hold slack 0.104 ns at the fast
+one, with a 5 % derate (the same run).
 
 A calibration from a supply ramp with the shortest timing this README permits (`make ramp
 CORNER=cold`, run by hand on the same commit, 7.5 min) ends at code 7.5 with 0.023 fC left and the
@@ -135,10 +167,15 @@ On a fresh machine with the tools below and `PDK_ROOT` pointing at the kits:
     make layout   # draws csa and shaper, then the kit's DRC and the LVS match
     make extract  # extracts both cells and simulates their gain alone (CORNER as for sim)
     make check    # what CI runs: pytest, then signoff run on signoff/core.toml and signoff/thump.toml
+    make scurve SEEDS=200   # threshold scans on the model at CORNER, noise sized to the ENC
+    make model-runs         # noisy calibrations, strip relaxation, hit rate and large-hit tail
+    make logic    # the logic's bench and reset test; make flow places and routes it
+    make datasheet          # doc/datasheet.md from the last sign-off runs (first cut, see pending)
 
 `make tables` writes the gm/ID and gm/Ic tables (CSV under build/tables, plots in doc/),
-`make noise-bias` sweeps the BIAS code at tt and slow (doc/noise_bias.csv and .png, about 20
-minutes), `make ramp CORNER=cold` calibrates the channel from a supply ramp with the shortest timing
+`make noise-bias` runs the noise bench through `signoff sim` over five BIAS codes and four strip
+capacitances at the four corners on the extracted core (build/noise_bias/enc_bias.csv and
+enc_cdet.csv, about 10 minutes), `make ramp CORNER=cold` calibrates the channel from a supply ramp with the shortest timing
 above (about 6 minutes), and `make crossings` runs each block's shortest bench at the corners
 between the locked ones.
 
