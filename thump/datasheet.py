@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from thump import noise_bias
+from thump import noise_bias, plots
 
 ROOT = Path(__file__).resolve().parents[1]
 MADE_BY = "make datasheet"
@@ -358,45 +358,27 @@ def figure_text(value):
 
 # Plots
 
-def new_axes():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=PLOT_SIZE, dpi=PLOT_DPI)
-    return plt, figure, axes
-
-
-def save(plt, figure, axes, path, title):
+def save(figure, axes, path, title):
     axes.set_title(title, fontsize=9)
     axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-    size = Path(path).stat().st_size
-    if size > PLOT_LIMIT_BYTES:
-        raise DatasheetError(f"{path}: {size} bytes, more than {PLOT_LIMIT_BYTES}")
+    plots.save_figure(figure, path, PLOT_LIMIT_BYTES)
 
 
 def plot_curves(path, curves, xlabel, ylabel, title, marker=None):
     """curves: label to a list of (x, y)."""
-    plt, figure, axes = new_axes()
+    figure, axes = plots.new_figure(PLOT_SIZE, PLOT_DPI)
     for label, points in curves.items():
         axes.plot([x for x, _ in points], [y for _, y in points], marker=marker, markersize=3, label=label)
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.legend(fontsize=8)
-    save(plt, figure, axes, path, title)
+    save(figure, axes, path, title)
 
 
 def plot_trim(path, samples):
     """samples: corner to a list of (code, half, trip) lists, one a sample; one panel a corner. HALF low
     points are joined, the HALF high point (the search's final setting) is a dot."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, panels = plt.subplots(2, 2, figsize=PLOT_SIZE, dpi=PLOT_DPI, sharex=True, sharey=True)
+    figure, panels = plots.new_figure(PLOT_SIZE, PLOT_DPI, 2, 2, sharex=True, sharey=True)
     for axes, (corner, curves) in zip(panels.flat, samples.items()):
         for points in curves:
             low = [(code, trip) for code, half, trip in points if half == 0]
@@ -414,12 +396,7 @@ def plot_trim(path, samples):
     for axes in panels[:, 0]:
         axes.set_ylabel("trip (fC)", fontsize=8)
     figure.suptitle("VTHP - VTHN where HIT falls at zero charge, offset bench", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-    size = Path(path).stat().st_size
-    if size > PLOT_LIMIT_BYTES:
-        raise DatasheetError(f"{path}: {size} bytes, more than {PLOT_LIMIT_BYTES}")
+    plots.save_figure(figure, path, PLOT_LIMIT_BYTES)
 
 
 # Sections
@@ -813,7 +790,7 @@ def main(argv=None):
     try:
         path = write(arguments.out, arguments.run.resolve(), arguments.core_run.resolve(),
                      arguments.noise.resolve(), arguments.pending)
-    except (DatasheetError, noise_bias.NoiseBiasError) as error:
+    except (DatasheetError, noise_bias.NoiseBiasError, plots.PlotError) as error:
         print(f"thump.datasheet: error: {error}", file=sys.stderr)
         return 1
     print(f"wrote {path}")

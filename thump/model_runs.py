@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from thump import model_sim as sim
+from thump import plots
 from thump.model_card import CardError, read_card
 
 CLOCK_PERIOD = 25e-9
@@ -496,10 +497,7 @@ def merge_timing(path, rows):
 
 
 def plot_residuals(path, rows, encs):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=120)
+    figure, axes = plots.new_figure((5.5, 3.2), 120)
     bins = np.linspace(-0.2, 0.2, 33)
     for enc in encs:
         values = [row["residual_fc"] for row in rows if row["enc_e"] == enc and row["status"] == "pass"]
@@ -510,32 +508,22 @@ def plot_residuals(path, rows, encs):
     axes.set_ylabel("channels")
     axes.set_title("Model calibrations with noise", fontsize=9)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    plots.save_figure(figure, path)
 
 
 def plot_rate(path, rows):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     good = [row for row in rows if "shift_fc" in row]
-    figure, axes = plt.subplots(figsize=(5.0, 3.0), dpi=120)
+    figure, axes = plots.new_figure((5.0, 3.0), 120)
     axes.plot([row["rate_khz"] for row in good], [row["shift_fc"] for row in good], "o-", markersize=4)
     axes.set_xlabel(f"rate of {RATE_CHARGE_FC:g} fC hits (kHz)")
     axes.set_ylabel("baseline shift (fC)")
     axes.set_title("Model baseline before a hit against the hit rate", fontsize=9)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    plots.save_figure(figure, path)
 
 
 def plot_tail(path, traces):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(5.0, 3.0), dpi=120)
+    figure, axes = plots.new_figure((5.0, 3.0), 120)
     for charge, (times, values) in sorted(traces.items()):
         keep = times >= 5e-6
         line = axes.plot(times[keep] * 1e6, values[keep] * 1e3, linewidth=1, label=f"{charge:g} fC")[0]
@@ -546,9 +534,7 @@ def plot_tail(path, traces):
     axes.set_title("Model baseline from 5 us after a large hit", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    plots.save_figure(figure, path)
 
 
 def main(argv=None):

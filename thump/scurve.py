@@ -12,6 +12,7 @@ from scipy.optimize import minimize
 from scipy.special import erfc
 
 from thump import model_sim as sim
+from thump import plots
 from thump.model_card import ELECTRONS_PER_FC, CardError, read_card
 
 CHARGES_FC = (0.5, 1.0, 2.0)
@@ -245,11 +246,7 @@ def count_hits(rows, points, seeds, first_seed, logic_supply):
 
 
 def plot(path, curves, rows):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=120)
+    figure, axes = plots.new_figure((5.5, 3.4), 120)
     fits = {row["charge_fc"]: row for row in rows}
     for charge in sorted(curves):
         thresholds, hits, trials = (np.asarray(values, dtype=float) for values in curves[charge])
@@ -264,9 +261,7 @@ def plot(path, curves, rows):
     axes.set_title("Model s-curves with transient noise", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    plots.save_figure(figure, path)
 
 
 def main(argv=None):

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from thump import plots
+
 KIT = "ihp-sg13g2"
 TEMPERATURE_C = 27.0
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -287,11 +289,7 @@ def write_csv(path, rows):
 
 
 def plot_mos(path, rows, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plots.new_figure((6, 4), 100)
     for length in MOS_LENGTHS_UM:
         selected = [row for row in rows if row["l_um"] == length]
         axes.semilogx([row["id_per_w_a_um"] * 1e6 for row in selected],
@@ -301,17 +299,11 @@ def plot_mos(path, rows, title):
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    plots.save_figure(figure, path)
 
 
 def plot_npn(path, rows, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plots.new_figure((6, 4), 100)
     current = [row["ic_a"] * 1e6 for row in rows]
     axes.semilogx(current, [row["gm_over_ic_per_v"] for row in rows], color="tab:blue", label="gm/Ic")
     axes.set_xlabel("Ic (uA)")
@@ -321,9 +313,7 @@ def plot_npn(path, rows, title):
     beta_axes.semilogx(current, [row["beta"] for row in rows], color="tab:red", label="beta")
     beta_axes.set_ylabel("beta", color="tab:red")
     axes.set_title(title, fontsize=10)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    plots.save_figure(figure, path)
 
 
 def build(outdir, pngdir):
