@@ -133,5 +133,15 @@ let residual_1fc_fc = abs(($vd_trip - $vd_zero) * 1000 / $gain - 1)
 let lsb_fc = ($trip_0 - $trip_15) * 1000 / 15 / $gain
 echo final_code = $code
 print untrimmed_signed_fc untrimmed_fc residual_signed_fc residual_fc residual_1fc_fc lsb_fc
+
+* trip points of the codes measured above, for the datasheet
+let trip_0_fc = ($trip_0 - 1.0) * 1000 / $gain
+let trip_15_fc = ($trip_15 - 1.0) * 1000 / $gain
+let trip_final_fc = ($trip_final - 1.0) * 1000 / $gain
+echo code half trip_fc > offset_codes.txt
+echo 0 0 $&trip_0_fc >> offset_codes.txt
+echo 8 0 $&untrimmed_signed_fc >> offset_codes.txt
+echo 15 0 $&trip_15_fc >> offset_codes.txt
+echo $code 1 $&trip_final_fc >> offset_codes.txt
 .endc
 .end
