@@ -60,11 +60,14 @@ noise-bias: kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) noise --corner tt,slow,cold,fast --at cdet=$(NOISE_CDETS) -j 2 --out build/noise_bias/cdet
 	$(PYTHON) -m thump.noise_bias build/noise_bias
 
-# from the last sign-off runs, made first where there is none
+# from the last sign-off runs and sweeps, each made first where there is none
 datasheet: kit rtl model $(CORE_GDS)
 	test -f build/signoff/core/report.json || signoff run signoff/core.toml -j 2 || test -f build/signoff/core/report.json
 	test -f build/signoff/thump/report.json || signoff run $(CONFIG) -j 2 || test -f build/signoff/thump/report.json
 	test -f build/noise_bias/enc_bias.csv -a -f build/noise_bias/enc_cdet.csv || $(MAKE) noise-bias
+	test -f build/power_blocks/spec/power_blocks/fast/blocks.csv || $(MAKE) power-blocks
+	test -f build/scurve/scurve.csv || $(MAKE) scurve
+	test -f build/model_runs/tail.csv -a -f build/model_runs/slow/majority_summary.csv || $(MAKE) model-runs
 	$(PYTHON) -m thump.datasheet
 
 sim: corner kit rtl $(CORE_GDS)

@@ -252,17 +252,82 @@ def test_readme_parts(tmp_path):
 
 # Model results
 
-def test_model_result(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
-    assert datasheet.model_result("build/scurve/scurve") is None
-    folder = tmp_path / "build" / "scurve"
-    folder.mkdir(parents=True)
-    (folder / "scurve.csv").write_text("# made by make scurve\ncorner,threshold_fc,width_fc\ntt,1.0,0.09\n")
-    with pytest.raises(DatasheetError, match="without the other"):
-        datasheet.model_result("build/scurve/scurve")
-    (folder / "scurve.png").write_bytes(b"png")
-    png, rows = datasheet.model_result("build/scurve/scurve")
-    assert rows == [["corner", "threshold_fc", "width_fc"], ["tt", "1.0", "0.09"]]
+def test_model_section(tmp_path, monkeypatch):
+    scurve, runs, out = tmp_path / "scurve", tmp_path / "model_runs", tmp_path / "doc"
+    for folder in (scurve, runs, out):
+        folder.mkdir()
+    (scurve / "scurve.png").write_bytes(b"png")
+    (runs / "rate.png").write_bytes(b"png")
+    seen = []
+
+    def summary(scurve_dir, runs_dir, more_runs):
+        seen.append(more_runs)
+        return ("# Model runs\n\nIntro.\n\n## S-curves\n\n![s-curves](../scurve/scurve.png)\n\n"
+                "## Baseline against the hit rate\n\n![shift against rate](rate.png)\n")
+
+    monkeypatch.setattr(datasheet.model_summary, "summary_text", summary)
+    lines = datasheet.model_section(scurve, runs, out)
+    assert "### S-curves (model)" in lines and "# Model runs" not in lines
+    assert "![s-curves](datasheet_scurve.png)" in lines
+    assert "![shift against rate](datasheet_rate.png)" in lines
+    assert (out / "datasheet_scurve.png").read_bytes() == b"png"
+    assert seen == [[("slow", runs / "slow")]]
+
+    (runs / "rate.png").unlink()
+    with pytest.raises(DatasheetError, match="rate.png not found"):
+        datasheet.model_section(scurve, runs, out)
+
+
+def test_model_section_without_runs(tmp_path):
+    with pytest.raises(DatasheetError, match="model runs: .*not found"):
+        datasheet.model_section(tmp_path / "scurve", tmp_path / "model_runs", tmp_path)
+
+
+# Power by block
+
+BLOCKS = "block,supply,current_ua,power_uw\nxcsa,AVDD,450.2,675.3\nxdiscriminator,DVDD,10.0,12.0\n"
+
+
+def test_block_power(tmp_path):
+    for number, corner in enumerate(datasheet.CORNERS):
+        folder = tmp_path / "spec" / "power_blocks" / corner
+        folder.mkdir(parents=True)
+        (folder / "blocks.csv").write_text(BLOCKS.replace("675.3", f"{675.3 + number}"))
+    rows, totals = datasheet.block_power(tmp_path)
+    assert rows[0] == ["xcsa", "AVDD", "675.3", "676.3", "677.3", "678.3"]
+    assert totals["tt"] == pytest.approx(687.3)
+
+    (tmp_path / "spec" / "power_blocks" / "fast" / "blocks.csv").write_text(BLOCKS.replace("xcsa", "xshaper"))
+    with pytest.raises(DatasheetError, match="blocks differ"):
+        datasheet.block_power(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("block,supply,current\nxcsa,AVDD,1\n", "header is"),
+    ("block,supply,current_ua,power_uw\nxcsa,AVDD,1,lots\n", ":2: unparsed line"),
+    ("block,supply,current_ua,power_uw\nxcsa,AVDD,1\n", ":2: 3 fields"),
+    ("block,supply,current_ua,power_uw\n", "no blocks"),
+])
+def test_read_blocks_garbled(tmp_path, text, message):
+    path = tmp_path / "blocks.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_blocks(path)
+
+
+def test_trim_scan(tmp_path):
+    gains = {corner: 50.0 for corner in datasheet.CORNERS}
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / "model" / corner / "model_trim"
+        folder.mkdir(parents=True)
+        (folder / "trim_codes.txt").write_text("code threshold_mv\n" + "".join(f"{code} {40 - 5 * code}\n" for code in range(16)))
+    scans = datasheet.trim_scan(tmp_path, gains)
+    assert scans["tt"][0] == (0.0, 0.8) and scans["tt"][15] == (15.0, pytest.approx(-0.7))
+
+    path = tmp_path / "model" / "cold" / "model_trim" / "trim_codes.txt"
+    path.write_text("code threshold_mv\n0 40\n2 30\n")
+    with pytest.raises(DatasheetError, match="codes 0 to 15"):
+        datasheet.trim_scan(tmp_path, gains)
 
 
 # Plots and command
@@ -278,7 +343,8 @@ def test_plot_size(tmp_path):
 
     path = tmp_path / "datasheet_trim.png"
     samples = {corner: [[(0, 0, 0.7), (8, 0, -0.1), (15, 0, -0.8), (7, 1, 0.0)]] for corner in datasheet.CORNERS}
-    datasheet.plot_trim(path, samples)
+    nominal = {corner: [(code, 0.8 - 0.1 * code) for code in range(16)] for corner in datasheet.CORNERS}
+    datasheet.plot_trim(path, samples, nominal)
     assert matplotlib.image.imread(path).shape[:2] == (400, 600)
 
 

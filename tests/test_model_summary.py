@@ -57,3 +57,20 @@ def test_empty_file_fails(folders):
     write(folders[1] / "tail.csv", "charge_fc,peak_mv\n")
     with pytest.raises(model_summary.SummaryError, match="no rows"):
         model_summary.summary_text(*folders)
+
+
+def test_calibrations_on_another_card(folders):
+    slow = folders[1] / "slow"
+    write(slow / "majority_summary.csv", "enc_e,runs,failed_runs,count,mean_fc,sigma_fc,worst_fc,above_limit,"
+          "fraction_above_limit,decision_sigma_fc,done_us\n969,156,0,156,0.002,0.046,0.126,2,0.0128,0.04,4.14\n")
+    write(slow / "timing.csv", "run,simulations,seconds,workers,note\nmajority,312,420,2,\n")
+    text = model_summary.summary_text(*folders, more_runs=[("slow", slow)])
+    assert "| tt | 752 | 156 |" in text
+    assert "| slow | 969 | 156 | 0.0460 |" in text
+    assert "2 (1.3 %)" in text
+    assert "| majority, slow card | 312 | 420 | 2 |" in text
+
+
+def test_calibrations_on_another_card_missing(folders):
+    with pytest.raises(model_summary.SummaryError, match="not found"):
+        model_summary.summary_text(*folders, more_runs=[("slow", folders[1] / "slow")])

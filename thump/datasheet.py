@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from thump import noise_bias, plots
+from thump import model_summary, noise_bias, plots
 
 ROOT = Path(__file__).resolve().parents[1]
 MADE_BY = "make datasheet"
@@ -22,20 +22,18 @@ PLOT_SIZE = (6, 4)
 PLOT_DPI = 100
 PLOT_LIMIT_BYTES = 80_000
 
-# Model results, written by the model's own targets
-MODEL_RESULTS = (
-    ("S-curves", "build/scurve/scurve", "make scurve SEEDS=200"),
-    ("Calibration residual over noisy calibrations", "build/model_runs/calibration_residual", "the model's calibration runs"),
-    ("Threshold shift against the hit rate", "build/model_runs/rate_shift", "the model's hit-rate runs"),
-    ("Tail after a large hit", "build/model_runs/large_hit_tail", "the model's large-hit runs"),
-)
 MODEL_BENCHES = ("model",)
-MODEL_ROWS_SHOWN = 40
+MORE_CARDS = ("slow",)
+IMAGE = re.compile(r"!\[([^\]]*)\]\(([^)]+)\)")
 
 PULSE_FILE = "pulse_shape.txt"
 TIMEWALK_FILE = "timewalk_delay.txt"
 TRIM_FILE = "offset_codes.txt"
 TRIM_HEADER = ("code", "half", "trip_fc")
+TRIM_SCAN = Path("model_trim") / "trim_codes.txt"
+TRIM_SCAN_HEADER = ("code", "threshold_mv")
+BLOCKS_FILE = "blocks.csv"
+BLOCKS_HEADER = ["block", "supply", "current_ua", "power_uw"]
 
 
 class DatasheetError(RuntimeError):
@@ -148,9 +146,10 @@ def netlist(spec_dir, bench, corner):
     return netlist_cells(spec_dir, bench, corner)[:2]
 
 
-def netlist_cells(spec_dir, bench, corner):
-    """As netlist, with the cells simulated from their schematics too."""
-    if bench in MODEL_BENCHES:
+def netlist_cells(spec_dir, bench, corner, transistors=False):
+    """As netlist, with the cells simulated from their schematics too. A model bench's figures come
+    from the model, unless transistors asks for the netlist of its block runs."""
+    if bench in MODEL_BENCHES and not transistors:
         return "model", (), ()
     folders = bench_folders(spec_dir, bench, corner)
     if not folders:
@@ -171,9 +170,9 @@ def words(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def bench_label(spec_dir, bench):
+def bench_label(spec_dir, bench, transistors=False):
     """Words for a bench's netlists over the corners, as its run folders show them."""
-    seen = {netlist_cells(spec_dir, bench, corner) for corner in CORNERS}
+    seen = {netlist_cells(spec_dir, bench, corner, transistors) for corner in CORNERS}
     if len(seen) != 1:
         raise DatasheetError(f"{bench}: the corners differ in which cells are extracted")
     kind, extracted, schematic = seen.pop()
@@ -375,11 +374,14 @@ def plot_curves(path, curves, xlabel, ylabel, title, marker=None):
     save(figure, axes, path, title)
 
 
-def plot_trim(path, samples):
+def plot_trim(path, samples, nominal):
     """samples: corner to a list of (code, half, trip) lists, one a sample; one panel a corner. HALF low
-    points are joined, the HALF high point (the search's final setting) is a dot."""
+    points are joined, the HALF high point (the search's final setting) is a dot. nominal: corner to the
+    (code, trip) list of the nominal circuit at every code, HALF low, drawn in black."""
     figure, panels = plots.new_figure(PLOT_SIZE, PLOT_DPI, 2, 2, sharex=True, sharey=True)
     for axes, (corner, curves) in zip(panels.flat, samples.items()):
+        axes.plot([x for x, _ in nominal[corner]], [y for _, y in nominal[corner]], color="black",
+                  linewidth=1.2, marker=".", markersize=3)
         for points in curves:
             low = [(code, trip) for code, half, trip in points if half == 0]
             high = [(code, trip) for code, half, trip in points if half != 0]
@@ -395,7 +397,8 @@ def plot_trim(path, samples):
         axes.set_xlabel("TRIM code", fontsize=8)
     for axes in panels[:, 0]:
         axes.set_ylabel("trip (fC)", fontsize=8)
-    figure.suptitle("VTHP - VTHN where HIT falls at zero charge, offset bench", fontsize=9)
+    figure.suptitle("VTHP - VTHN where HIT falls at zero charge: samples (offset bench), nominal (black, model bench)",
+                    fontsize=8)
     plots.save_figure(figure, path, PLOT_LIMIT_BYTES)
 
 
@@ -477,18 +480,80 @@ def trim_curves(spec_dir):
     return curves
 
 
-def model_result(stem):
-    """(PNG, CSV rows) of one model result, or None where the run has not been made."""
-    png, table = ROOT / f"{stem}.png", ROOT / f"{stem}.csv"
-    if not png.is_file() and not table.is_file():
-        return None
-    if not (png.is_file() and table.is_file()):
-        raise DatasheetError(f"{stem}: one of .png and .csv is there without the other")
-    with table.open(newline="") as handle:
-        rows = [row for row in csv.reader(line for line in handle if not line.startswith("#")) if row]
-    if len(rows) < 2:
-        raise DatasheetError(f"{table}: no rows under its header")
-    return png, rows
+def trim_scan(spec_dir, gains):
+    """Corner to the nominal (code, trip in fC) list of the model bench's scan of every code."""
+    scans = {}
+    for corner in CORNERS:
+        rows = read_columns(Path(spec_dir) / "model" / corner / TRIM_SCAN, TRIM_SCAN_HEADER)
+        if [code for code, _ in rows] != list(range(16)):
+            raise DatasheetError(f"model bench at {corner}: the trim scan does not hold codes 0 to 15")
+        scans[corner] = [(code, threshold / gains[corner]) for code, threshold in rows]
+    return scans
+
+
+def read_blocks(path):
+    """(block, supply, current in uA, power in uW) rows of the power_blocks bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: not found")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != BLOCKS_HEADER:
+        raise DatasheetError(f"{path}:1: header is {rows[0] if rows else None!r}, expected {','.join(BLOCKS_HEADER)}")
+    blocks = []
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != len(BLOCKS_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(BLOCKS_HEADER)}")
+        try:
+            current, power = float(fields[2]), float(fields[3])
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: unparsed line: {','.join(fields)!r}") from None
+        if not (math.isfinite(current) and math.isfinite(power)):
+            raise DatasheetError(f"{path}:{number}: unparsed line: {','.join(fields)!r}")
+        blocks.append((fields[0], fields[1], current, power))
+    if not blocks:
+        raise DatasheetError(f"{path}: no blocks")
+    return blocks
+
+
+def block_power(blocks_dir):
+    """Rows of block, supply and power (uW) at each corner, and the corners' totals."""
+    tables = {corner: read_blocks(Path(blocks_dir) / "spec" / "power_blocks" / corner / BLOCKS_FILE)
+              for corner in CORNERS}
+    keys = [(block, supply) for block, supply, _, _ in tables["tt"]]
+    for corner, blocks in tables.items():
+        if [(block, supply) for block, supply, _, _ in blocks] != keys:
+            raise DatasheetError(f"power_blocks at {corner}: blocks differ from those at tt")
+    rows = [[block, supply, *(f"{tables[corner][index][3]:.1f}" for corner in CORNERS)]
+            for index, (block, supply) in enumerate(keys)]
+    totals = {corner: sum(power for _, _, _, power in blocks) for corner, blocks in tables.items()}
+    return rows, totals
+
+
+def model_section(scurve_dir, runs_dir, out_dir):
+    """The model runs' summary as datasheet sections, its plots copied next to the datasheet."""
+    try:
+        text = model_summary.summary_text(scurve_dir, runs_dir,
+                                          [(card, Path(runs_dir) / card) for card in MORE_CARDS])
+    except model_summary.SummaryError as error:
+        raise DatasheetError(f"model runs: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("# "):
+            continue
+        if line.startswith("## "):
+            line = f"### {line[3:]} (model)"
+        for match in IMAGE.finditer(line):
+            source = (Path(runs_dir) / match.group(2)).resolve()
+            if not source.is_file():
+                raise DatasheetError(f"model runs: {source} not found")
+            target = Path(out_dir) / f"datasheet_{source.name}"
+            shutil.copyfile(source, target)
+            if target.stat().st_size > PLOT_LIMIT_BYTES:
+                raise DatasheetError(f"{source}: {target.stat().st_size} bytes, more than {PLOT_LIMIT_BYTES}")
+            line = line.replace(match.group(0), f"![{match.group(1)}]({target.name})")
+        lines.append(line)
+    return lines
 
 
 # Document
@@ -509,7 +574,7 @@ def provenance_note(spec_dir, benches):
     return extracted_names, schematic_names, sources
 
 
-def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
+def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_dir, blocks_dir):
     out_dir = Path(out_dir)
     spec_dir = Path(run_dir) / "spec"
     report = read_report(Path(run_dir) / "report.json")
@@ -536,6 +601,14 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
         if [charge for charge, _ in points] != charges:
             raise DatasheetError(f"timewalk at {corner}: charges differ from those at tt")
     trims = trim_curves(spec_dir)
+    gains = {}
+    for corner in CORNERS:
+        found = [entry.value for entry in values if entry.row == "gain" and entry.corner == corner]
+        if len(found) != 1:
+            raise DatasheetError(f"values.csv: {len(found)} gain values at {corner}, expected 1")
+        gains[corner] = found[0]
+    scans = trim_scan(spec_dir, gains)
+    block_rows, block_totals = block_power(blocks_dir)
     power_log = spec_dir / "power" / "tt"
     power = {name: read_printed(power_log / "run.log", name) for name in ("avdd_mw", "dvdd_mw")}
     power.update({name: read_printed(power_log / "post.log", name) for name in ("logic_mw", "total_mw")})
@@ -564,7 +637,7 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
                 "charge (fC)", "HIT delay after injection (ns)",
                 "Delay against charge at a 1 fC threshold, timewalk bench", marker="o")
     plot_trim(out_dir / "datasheet_trim.png",
-              {corner: [list(points) for points in curves] for corner, curves in trims.items()})
+              {corner: [list(points) for points in curves] for corner, curves in trims.items()}, scans)
     plot_curves(out_dir / "datasheet_enc_cdet.png",
                 {corner: [(row["cdet_pf"], row["enc_e"]) for row in noise_bias.corner_rows(cdet_rows, corner, "cdet_pf")]
                  for corner in CORNERS},
@@ -657,8 +730,8 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
         "## Power",
         "",
         "Power at tt from the power bench, the analog part from a 2 us transient and the logic from the "
-        "synthesised netlist with OpenSTA (post script). The channel's analog blocks share one AVDD net, so "
-        "the bench splits power by supply, not by block.",
+        "synthesised netlist with OpenSTA (post script). The power bench splits power by supply, and the "
+        "table after it by block.",
         "",
         markdown_table(("Part", "Power (mW)", "Source"), [
             ("AVDD, every analog block", f"{power['avdd_mw']:.3f}", "power bench, transient"),
@@ -667,6 +740,19 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
             ("calibration logic, one calibration", f"{power['logic_mw']:.3f}", "OpenSTA, typical Liberty"),
             ("total", f"{power['total_mw']:.3f}", "power bench and its post script"),
         ]),
+        "",
+    ]
+
+    lines += [
+        "### Power by block",
+        "",
+        "DC power at the power bench's operating point (no charge, TRIM 8, HALF high, BIAS 26) from the "
+        "power_blocks bench (`make power-blocks`), which gives each block of the channel its own supply "
+        "branch. A reference current is counted in the block that draws it from the supply, so bias_ref "
+        "and bias_dac hold the currents that they source into the other blocks.",
+        "",
+        markdown_table(("Block", "Supply", *(f"{corner} (uW)" for corner in CORNERS)),
+                       block_rows + [["total", "", *(f"{block_totals[corner]:.1f}" for corner in CORNERS)]]),
         "",
     ]
 
@@ -706,8 +792,10 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
         "The threshold (VTHP - VTHN, in fC of the sample's own gain) at which HIT falls with no charge, for "
         "each mismatch sample of the offset bench in the sign-off run. The lines join TRIM codes 0, 8 and 15 "
         "with HALF low, the codes that the bench sweeps, and the dot is the code that the search's rule picks, "
-        "with HALF high. The trip falls by one trim step a code, so the channel's zero-charge threshold rises "
-        f"by the same step ({labels['offset']}).",
+        "with HALF high. The black line is the nominal circuit at every code with HALF low, from the model "
+        "bench's DC scan in the same run, in fC of the pulse bench's gain at that corner. The trip falls by one "
+        "trim step a code, so the channel's zero-charge threshold rises by the same step (offset bench: "
+        f"{labels['offset']}; model bench: {bench_label(spec_dir, 'model', transistors=True)}).",
         "",
         "![threshold against trim code](datasheet_trim.png)",
         "",
@@ -723,21 +811,12 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path):
         "![timewalk](datasheet_timewalk.png)",
         "",
     ]
-    for title, stem, made_by in MODEL_RESULTS:
-        lines += [f"### {title} (model)", ""]
-        result = model_result(stem)
-        if result is None:
-            lines += [f"The run has not been made: there is no {stem}.csv ({made_by}).", ""]
-            continue
-        png, table = result
-        target = out_dir / f"datasheet_{Path(stem).name}.png"
-        shutil.copyfile(png, target)
-        if target.stat().st_size > PLOT_LIMIT_BYTES:
-            raise DatasheetError(f"{png}: {target.stat().st_size} bytes, more than {PLOT_LIMIT_BYTES}")
-        shown = table[1:MODEL_ROWS_SHOWN + 1]
-        more = f" The table gives the first {len(shown)} of its {len(table) - 1} rows." if len(table) - 1 > len(shown) else ""
-        lines += [f"From {stem}.csv and .png ({made_by}), on the Verilog-A model.{more}", "",
-                  markdown_table(table[0], shown), "", f"![{title}]({target.name})", ""]
+    lines += ["## Model runs", "",
+              f"From `make scurve SEEDS=200` ({Path(scurve_dir).name}) and `make model-runs` ({Path(runs_dir).name}), "
+              "read from their folders when the datasheet is made. Those runs record no commit of their own. "
+              "Their cards come from the model bench at tt and slow (`build/model_card_CORNER.sp`).", ""]
+    lines += model_section(scurve_dir, runs_dir, out_dir)
+    lines.append("")
     lines += [
         "### Layouts",
         "",
@@ -785,11 +864,15 @@ def main(argv=None):
     parser.add_argument("--core-run", type=Path, default=ROOT / "build" / "signoff" / "core")
     parser.add_argument("--noise", type=Path, default=ROOT / "build" / "noise_bias")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
+    parser.add_argument("--scurve", type=Path, default=ROOT / "build" / "scurve")
+    parser.add_argument("--model-runs", type=Path, default=ROOT / "build" / "model_runs")
+    parser.add_argument("--power-blocks", type=Path, default=ROOT / "build" / "power_blocks")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args(argv)
     try:
         path = write(arguments.out, arguments.run.resolve(), arguments.core_run.resolve(),
-                     arguments.noise.resolve(), arguments.pending)
+                     arguments.noise.resolve(), arguments.pending, arguments.scurve.resolve(),
+                     arguments.model_runs.resolve(), arguments.power_blocks.resolve())
     except (DatasheetError, noise_bias.NoiseBiasError, plots.PlotError) as error:
         print(f"thump.datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -42,8 +42,10 @@ def status_cell(row):
     return status if not note else f"{status}: {note}"
 
 
-def summary_text(scurve_dir, runs_dir):
+def summary_text(scurve_dir, runs_dir, more_runs=(), card="tt"):
+    """Markdown of the runs on one card; more_runs are (card, folder) pairs of calibrations on others."""
     scurve_dir, runs_dir = Path(scurve_dir), Path(runs_dir)
+    more_runs = [(name, Path(folder)) for name, folder in more_runs]
     sizing_path = runs_dir / "sizing.csv"
     sizing = read_rows(sizing_path)[0]
     gain = number(sizing, "gain_v_fc", sizing_path, 1e3)
@@ -93,7 +95,6 @@ def summary_text(scurve_dir, runs_dir):
     lines += table(["Charge (fC)", "50 % point (fC)", "Width (fC)", "ENC (fC)", "Width / ENC", "Result"], rows)
     lines += ["", "![s-curves](../scurve/scurve.png)"]
 
-    majority_path = runs_dir / "majority_summary.csv"
     lines += ["", "## Calibration with noise", "",
               "One calibration a process, the logic in Icarus through d_cosim, the clock at 40 MHz with 1 ns "
               f"edges and reset released at {model_runs.RESET_RELEASE * 1e6:.1f} us. The offsets are drawn with a fixed seed around zero, with a few "
@@ -102,17 +103,19 @@ def summary_text(scurve_dir, runs_dir):
               "0.01 fC in every run that passed. The decision spread is the residual's spread against a search "
               "without noise.", ""]
     rows = []
-    for row in read_rows(majority_path):
-        if row.get("sigma_fc"):
-            rows.append([f"{number(row, 'enc_e', majority_path):.0f}", row["count"],
-                         f"{number(row, 'sigma_fc', majority_path):.4f}",
-                         f"{number(row, 'decision_sigma_fc', majority_path):.4f}",
-                         f"{number(row, 'mean_fc', majority_path):+.4f}", f"{number(row, 'worst_fc', majority_path):+.3f}",
-                         f"{row['above_limit']} ({100 * number(row, 'fraction_above_limit', majority_path):.1f} %)",
-                         row["failed_runs"]])
-        else:
-            rows.append([row.get("enc_e", ""), "", "", "", "", "", "", row.get("failed_runs", "")])
-    lines += table(["ENC (e)", "Channels", "Residual sigma (fC)", "Decision spread (fC)", "Mean (fC)", "Worst (fC)",
+    for name, folder in [(card, runs_dir), *more_runs]:
+        majority_path = folder / "majority_summary.csv"
+        for row in read_rows(majority_path):
+            if row.get("sigma_fc"):
+                rows.append([name, f"{number(row, 'enc_e', majority_path):.0f}", row["count"],
+                             f"{number(row, 'sigma_fc', majority_path):.4f}",
+                             f"{number(row, 'decision_sigma_fc', majority_path):.4f}",
+                             f"{number(row, 'mean_fc', majority_path):+.4f}", f"{number(row, 'worst_fc', majority_path):+.3f}",
+                             f"{row['above_limit']} ({100 * number(row, 'fraction_above_limit', majority_path):.1f} %)",
+                             row["failed_runs"]])
+            else:
+                rows.append([name, row.get("enc_e", ""), "", "", "", "", "", "", row.get("failed_runs", "")])
+    lines += table(["Card", "ENC (e)", "Channels", "Residual sigma (fC)", "Decision spread (fC)", "Mean (fC)", "Worst (fC)",
                     f"Above {model_runs.RESIDUAL_LIMIT_FC:g} fC", "Failed runs"], rows)
     lines += ["", "![residuals](residuals.png)"]
 
@@ -167,6 +170,8 @@ def summary_text(scurve_dir, runs_dir):
     lines += ["", "![tail](tail.png)"]
 
     timing = read_rows(scurve_dir / "timing.csv") + read_rows(runs_dir / "timing.csv")
+    for name, folder in more_runs:
+        timing += [dict(row, run=f"{row['run']}, {name} card") for row in read_rows(folder / "timing.csv")]
     lines += ["", "## Run times", "", "Single-threaded ngspice, at most two processes at a time.", ""]
     lines += table(["Run", "Simulations", "Wall time (s)", "Workers"],
                    [[row["run"], row["simulations"], f"{float(row['seconds']):.0f}", row["workers"]] for row in timing])
@@ -177,9 +182,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m thump.model_summary")
     parser.add_argument("--scurve", default="build/scurve")
     parser.add_argument("--runs", default="build/model_runs")
+    parser.add_argument("--card", default="tt", help="corner of the card that --runs used")
+    parser.add_argument("--more", action="append", default=[], metavar="CARD=FOLDER",
+                        help="calibration runs on another card, for example slow=build/model_runs/slow")
     arguments = parser.parse_args(argv)
     try:
-        text = summary_text(arguments.scurve, arguments.runs)
+        more = [entry.split("=", 1) for entry in arguments.more]
+        if any(len(pair) != 2 for pair in more):
+            raise SummaryError(f"--more takes CARD=FOLDER, found {arguments.more}")
+        text = summary_text(arguments.scurve, arguments.runs, more, arguments.card)
     except SummaryError as error:
         print(f"model_summary: {error}", file=sys.stderr)
         return 1
