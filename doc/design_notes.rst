@@ -322,3 +322,43 @@ DC checks under a servo
 The offset bench first found the trip at a 1 fC threshold by a DC current into the shaper output.
 The servo nulls any DC shift there, so the check is now a ramp of a few microseconds, fast against
 the servo and slow against the shaper, with the trip read on the shaper output itself.
+
+Fast poles of the shaper fit
+----------------------------
+The model bench fits the shaper alone with one CR pole and two stage poles. The three fast poles are
+interchangeable in the response, which only holds the midband gain times the CR's time constant, so
+the fit's midband gain depended on which pole it happened to call the CR. The largest fast pole is
+now taken as the CR's, and the gain is scaled to keep the product, so the gain means the same at
+every corner.
+
+Shaper alone with the board's strip
+-----------------------------------
+The shaper-alone run uses the board of the other benches, whose strip hangs on IN. With no csa in
+that deck, IN had no DC path and the operating point was singular. A 1 Mohm resistor to ground now
+parks IN in that deck only.
+
+Seeded transient noise
+----------------------
+A Gaussian trrandom source after setseed started its sequence one value early or late depending on
+the run before it in the same ngspice process, so a seed did not fix the noise of an s-curve point.
+The model runs use the uniform trrandom source, which repeats exactly. The shaper sums some tens of
+held values, so the output is Gaussian to a few percent of kurtosis, and the source is sized from
+the model's response to one held value. Across runs in one process trrandom also keeps its last
+value into the next operating point, where the shaper's 1.3 us copy held it as an offset. The
+source is now multiplied by a gate that is zero until 1 ns into the transient.
+
+S-curve width
+-------------
+With noise sized to the ENC, the model's s-curves came out 0.76, 0.85 and 0.88 of the ENC wide at
+0.5, 1 and 2 fC (`make scurve SEEDS=200` at tt on 66d5c0f). The discriminator fires on the highest
+point of signal plus noise in its window, not on the noise at the peak alone, so the curve narrows
+and its 50 % point moves above the charge, most at small charges, whose peak is flattest against the
+noise. This is how the channel behaves, so the width is recorded as a miss of the comparison and not
+corrected.
+
+Trim codes for the datasheet
+----------------------------
+A per-code scan added to the offset bench for the datasheet's plot tripled the bench's time at cold.
+The bench now writes the trip points it already sweeps (codes 0, 8 and 15, and the search's code
+with HALF high), and the model bench's DC scan of every code on the nominal circuit gives the
+curve between them.
