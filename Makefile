@@ -14,7 +14,7 @@ NOISE_CDETS := 2p,6p,13p,20p
 MODEL_BENCH := thump/model_bench.py thump/model_fit.py $(wildcard circuits/*.sp benches/*.inc benches/model_*.sp)
 MODEL_BENCH += benches/pulse.sp benches/noise.sp benches/servo_loop.sp
 
-.PHONY: all rtl model tables sim ramp crossings noise-bias check kit corner layout extract scurve model-runs logic flow datasheet
+.PHONY: all rtl model tables sim ramp crossings noise-bias power-blocks check kit corner layout extract scurve model-runs logic flow datasheet
 
 all: rtl model
 
@@ -59,6 +59,10 @@ noise-bias: kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) noise --corner tt,slow,cold,fast --at bias_code=$(NOISE_CODES) -j 2 --out build/noise_bias/bias
 	signoff sim $(CONFIG) noise --corner tt,slow,cold,fast --at cdet=$(NOISE_CDETS) -j 2 --out build/noise_bias/cdet
 	$(PYTHON) -m thump.noise_bias build/noise_bias
+
+# each block's supply current and power, four corners
+power-blocks: kit rtl $(CORE_GDS)
+	signoff sim $(CONFIG) power_blocks --corner tt,slow,cold,fast -j 2 --out build/power_blocks
 
 # from the last sign-off runs, made first where there is none
 datasheet: kit rtl model $(CORE_GDS)

@@ -31,21 +31,22 @@ class BenchError(RuntimeError):
 # Each run copies a deck from benches/ with the .inc files it includes into its own folder. The
 # netlist that signoff hands over replaces the deck's own copies of the leaf cells, the kit's standard
 # cells and the header (models, corner, supplies) go in after the title, and every ngspice runs on
-# one thread.
+# one thread. A caller may hand a file of its own in place of one from circuits/ (circuits=).
 
-def prepare(deck, folder, header, netlist, stdcells, params=None):
+def prepare(deck, folder, header, netlist, stdcells, params=None, circuits=None):
     folder.mkdir(parents=True, exist_ok=True)
     cells = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
     if not cells:
         raise BenchError(f"{netlist}: no subcircuits")
     _copy(BENCHES / deck, folder / deck, cells, stdcells, params or {},
-          top=[f".include {header}", f".include {netlist}"])
+          top=[f".include {header}", f".include {netlist}"], circuits=circuits)
     return folder / deck
 
 
-def _copy(source, target, cells, stdcells, params, top=None):
+def _copy(source, target, cells, stdcells, params, top=None, circuits=None):
     if not source.is_file():
         raise BenchError(f"{source}: deck not found")
+    circuits = circuits or {}
     lines = source.read_text().splitlines()
     output = lines[:1] + (top or [])
     for line in lines[1:]:
@@ -54,13 +55,19 @@ def _copy(source, target, cells, stdcells, params, top=None):
             name = match.group(1)
             if name.startswith("../circuits/"):
                 cell = Path(name).stem
-                if cell in cells:
+                # the caller's file first
+                if Path(name).name in circuits:
+                    if cell in cells:
+                        raise BenchError(f"{name} has a replacement, but the netlist also defines {cell}")
+                    line = f".include {circuits[Path(name).name]}"
+                elif cell in cells:
                     continue
-                line = f".include {CIRCUITS / Path(name).name}"
+                else:
+                    line = f".include {CIRCUITS / Path(name).name}"
             elif name == "sg13g2_stdcell.spice":
                 line = f".include {stdcells}"
             elif (source.parent / name).is_file():
-                _copy(source.parent / name, target.parent / name, cells, stdcells, params)
+                _copy(source.parent / name, target.parent / name, cells, stdcells, params, circuits=circuits)
         elif line.lower().startswith(".param"):
             for key, value in params.items():
                 line = re.sub(rf"\b{key}=\S+", f"{key}={value}", line)

@@ -171,6 +171,7 @@ On a fresh machine with the tools below and `PDK_ROOT` pointing at the kits:
     make model-runs         # noisy calibrations, strip relaxation, hit rate and large-hit tail
     make logic    # the logic's bench and reset test; make flow places and routes it
     make datasheet          # doc/datasheet.md from the last sign-off runs (first cut, see pending)
+    make power-blocks       # each block's DC supply current and power at the four corners (blocks.csv)
 
 `make tables` writes the gm/ID and gm/Ic tables (CSV under build/tables, plots in doc/),
 `make noise-bias` runs the noise bench through `signoff sim` over five BIAS codes and four strip
