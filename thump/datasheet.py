@@ -524,7 +524,7 @@ def block_power(blocks_dir):
     for corner, blocks in tables.items():
         if [(block, supply) for block, supply, _, _ in blocks] != keys:
             raise DatasheetError(f"power_blocks at {corner}: blocks differ from those at tt")
-    rows = [[block, supply, *(f"{tables[corner][index][3]:.1f}" for corner in CORNERS)]
+    rows = [[block, supply.upper(), *(f"{tables[corner][index][3]:.1f}" for corner in CORNERS)]
             for index, (block, supply) in enumerate(keys)]
     totals = {corner: sum(power for _, _, _, power in blocks) for corner, blocks in tables.items()}
     return rows, totals
@@ -748,8 +748,9 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
         "",
         "DC power at the power bench's operating point (no charge, TRIM 8, HALF high, BIAS 26) from the "
         "power_blocks bench (`make power-blocks`), which gives each block of the channel its own supply "
-        "branch. A reference current is counted in the block that draws it from the supply, so bias_ref "
-        "and bias_dac hold the currents that they source into the other blocks.",
+        "branch. A current is counted in the block whose supply pin it enters. The bias_dac and trim_dac "
+        "sink their currents from the csa and from the thresh_amp's loads, so those blocks carry them and "
+        "the two DACs show about zero.",
         "",
         markdown_table(("Block", "Supply", *(f"{corner} (uW)" for corner in CORNERS)),
                        block_rows + [["total", "", *(f"{block_totals[corner]:.1f}" for corner in CORNERS)]]),
