@@ -652,7 +652,7 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
         "# THUMP channel datasheet",
         "",
         f"Made by `{MADE_BY}`, not by hand. Every figure is taken from {run_name} "
-        f"(verdict {report['verdict']}), from `make noise-bias` or from the model's runs, as each section says.",
+        f"(verdict {report['verdict']}), from `make noise-bias` and `make power-blocks`, or from the model's runs, as each section says.",
         "",
         "## The channel",
         "",
@@ -662,28 +662,6 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
         "1.2 V logic supply. At start-up a successive-approximation search in the logic trims the channel's "
         "zero-charge threshold with a 4-bit current DAC. The input transistor runs at the collector current "
         "that minimises the ENC for CR-RC shaping, set by the BIAS pins.",
-        "",
-        "## Provenance",
-        "",
-        f"The datasheet was made at commit {commit}, with {'a clean tree' if clean else 'uncommitted changes in the tree'}. "
-        "The run records no commit of its own. "
-        + ("Every source file that the run lists as an input has the same content in this tree, so the run "
-           "matches this commit's circuits and benches" if not changed else
-           f"{len(changed)} of the source files that the run lists as inputs differ from this tree "
-           f"({', '.join(changed[:6])}{', ...' if len(changed) > 6 else ''}), so the run is from another state "
-           "of the design than this commit")
-        + (f". The built inputs ({', '.join(built)}) are not compared, since a rebuild changes their bytes."
-           if built else ".")
-        + (f" The run's specification check took {spec_seconds:.0f} s." if spec_seconds else ""),
-        "",
-        f"Each bench's netlists are read from the run's cells.spice, not from the netlist column of values.csv"
-        + (f", which reads 'schematic' for {len(disagree)} values whose bench ran with extracted cells. "
-           if disagree else ", which agrees with cells.spice here. ")
-        + f"In this run {' and '.join(extracted) or 'no cell'} "
-        f"{'are' if len(extracted) != 1 else 'is'} simulated from {' and '.join(sources) or 'no'} extraction, "
-        f"and {', '.join(schematic)} from their schematics. A row marked \"extracted\" ran with the extracted "
-        "cells and the other blocks' schematics, one marked \"schematic\" with schematics alone, and one marked "
-        "\"model\" on the Verilog-A model.",
         "",
     ]
 
@@ -722,6 +700,32 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
         "",
         f"The core run (`signoff run signoff/core.toml`, verdict {core_report['verdict']}) simulates "
         + "; ".join(f"its {bench} bench with {bench_label(core_spec, bench)}" for bench in core_benches) + ".",
+        "",
+    ]
+
+    # provenance
+    lines += [
+        "## Provenance",
+        "",
+        f"The datasheet was made at commit {commit}, with {'a clean tree' if clean else 'uncommitted changes in the tree'}. "
+        "The run records no commit of its own. "
+        + ("Every source file that the run lists as an input has the same content in this tree, so the run "
+           "matches this commit's circuits and benches" if not changed else
+           f"{len(changed)} of the source files that the run lists as inputs differ from this tree "
+           f"({', '.join(changed[:6])}{', ...' if len(changed) > 6 else ''}), so the run is from another state "
+           "of the design than this commit")
+        + (f". The built inputs ({', '.join(built)}) are not compared, since a rebuild changes their bytes."
+           if built else ".")
+        + (f" The run's specification check took {spec_seconds:.0f} s." if spec_seconds else ""),
+        "",
+        f"Each bench's netlists are read from the run's cells.spice, not from the netlist column of values.csv"
+        + (f", which reads 'schematic' for {len(disagree)} values whose bench ran with extracted cells. "
+           if disagree else ", which agrees with cells.spice here. ")
+        + f"In this run {' and '.join(extracted) or 'no cell'} "
+        f"{'are' if len(extracted) != 1 else 'is'} simulated from {' and '.join(sources) or 'no'} extraction, "
+        f"and {', '.join(schematic)} from their schematics. A row marked \"extracted\" ran with the extracted "
+        "cells and the other blocks' schematics, one marked \"schematic\" with schematics alone, and one marked "
+        "\"model\" on the Verilog-A model.",
         "",
     ]
 

@@ -170,15 +170,17 @@ On a fresh machine with the tools below and `PDK_ROOT` pointing at the kits:
     make scurve SEEDS=200   # threshold scans on the model at CORNER, noise sized to the ENC
     make model-runs         # noisy calibrations, strip relaxation, hit rate and large-hit tail
     make logic    # the logic's bench and reset test; make flow places and routes it
-    make datasheet          # doc/datasheet.md from the last sign-off runs (first cut, see pending)
-    make power-blocks       # each block's DC supply current and power at the four corners (blocks.csv)
+    make power-blocks       # each block's DC supply current and power at the four corners
+    make datasheet          # doc/datasheet.md and its plots from the last sign-off runs and sweeps
 
 `make tables` writes the gm/ID and gm/Ic tables (CSV under build/tables, plots in doc/),
 `make noise-bias` runs the noise bench through `signoff sim` over five BIAS codes and four strip
 capacitances at the four corners on the extracted core (build/noise_bias/enc_bias.csv and
 enc_cdet.csv, about 10 minutes), `make ramp CORNER=cold` calibrates the channel from a supply ramp with the shortest timing
 above (about 6 minutes), and `make crossings` runs each block's shortest bench at the corners
-between the locked ones.
+between the locked ones. `make datasheet` reads build/signoff/thump and build/signoff/core and the
+folders of noise-bias, power-blocks, scurve and model-runs, and makes first whichever of them is
+missing, so from a clean clone it takes about an hour.
 
 ## Tools
 
