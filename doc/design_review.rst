@@ -63,9 +63,10 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - hygiene, 1.5 % ENC
      - the default code comes from the model's beta at the bias, 790 (make tables), so
        Ic,opt = 424 uA and the default BIAS code is 26
-     - make noise-bias at tt and slow
-     - minimum at code 28 at tt (767 e against 768 e at 26); at slow the minimum is code 17
-       (958 e against 988 e at 26), listed in signoff/pending
+     - make noise-bias at the four corners, codes 14 to 30 in steps of 4, extracted core
+     - lowest ENC at code 26 or 30 at tt (751.5 e both), 18 at slow (941 e against 969 e at 26),
+       26 at cold (708 e) and 30 at fast (611 e against 623 e at 26); code 26 is within 3 % of
+       the best code run at every corner (make noise-bias on c15e711)
    * - 6
      - The 1:8 bias mirror adds about 800 e unfiltered.
      - loses the stretch row
