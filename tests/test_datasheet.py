@@ -365,3 +365,10 @@ def test_bench_label(tmp_path):
     (spec / "loop" / "fast" / "cells.spice").write_text(extracted)
     with pytest.raises(DatasheetError, match="corners differ"):
         datasheet.bench_label(spec, "loop")
+
+
+def test_logic_benches_have_no_netlist(tmp_path):
+    assert datasheet.netlist(tmp_path / "spec", "flow", "tt") == ("logic", ())
+    assert datasheet.netlist(tmp_path / "spec", "logic", "tt") == ("logic", ())
+    with pytest.raises(DatasheetError, match="no run folder"):
+        datasheet.netlist(tmp_path / "spec", "pulse", "tt")

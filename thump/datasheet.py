@@ -23,6 +23,7 @@ PLOT_DPI = 100
 PLOT_LIMIT_BYTES = 80_000
 
 MODEL_BENCHES = ("model",)
+LOGIC_BENCHES = ("logic", "flow")
 MORE_CARDS = ("slow",)
 IMAGE = re.compile(r"!\[([^\]]*)\]\(([^)]+)\)")
 
@@ -151,6 +152,8 @@ def netlist_cells(spec_dir, bench, corner, transistors=False):
     from the model, unless transistors asks for the netlist of its block runs."""
     if bench in MODEL_BENCHES and not transistors:
         return "model", (), ()
+    if bench in LOGIC_BENCHES:
+        return "logic", (), ()
     folders = bench_folders(spec_dir, bench, corner)
     if not folders:
         raise DatasheetError(f"{Path(spec_dir) / bench}: no run folder for {corner}")
@@ -178,6 +181,8 @@ def bench_label(spec_dir, bench, transistors=False):
     kind, extracted, schematic = seen.pop()
     if kind == "model":
         return "the Verilog-A model"
+    if kind == "logic":
+        return "the RTL, its synthesised netlist or the routed logic, with no SPICE netlist"
     if not extracted:
         return "schematics alone"
     label = f"extracted {words(extracted)}"
@@ -524,10 +529,16 @@ def block_power(blocks_dir):
     for corner, blocks in tables.items():
         if [(block, supply) for block, supply, _, _ in blocks] != keys:
             raise DatasheetError(f"power_blocks at {corner}: blocks differ from those at tt")
-    rows = [[block, supply.upper(), *(f"{tables[corner][index][3]:.1f}" for corner in CORNERS)]
+    rows = [[block, supply.upper(), *(f"{round(tables[corner][index][3], 1) + 0.0:.1f}" for corner in CORNERS)]
             for index, (block, supply) in enumerate(keys)]
     totals = {corner: sum(power for _, _, _, power in blocks) for corner, blocks in tables.items()}
     return rows, totals
+
+
+def shown(path):
+    """A path relative to the project where it lies inside it."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else str(path)
 
 
 def model_section(scurve_dir, runs_dir, out_dir):
@@ -539,7 +550,7 @@ def model_section(scurve_dir, runs_dir, out_dir):
         raise DatasheetError(f"model runs: {error}") from None
     lines = []
     for line in text.splitlines():
-        if line.startswith("# "):
+        if line.startswith("# ") or (not lines and not line.strip()):
             continue
         if line.startswith("## "):
             line = f"### {line[3:]} (model)"
@@ -562,6 +573,8 @@ def provenance_note(spec_dir, benches):
     extracted = set()
     schematic = set()
     for bench in benches:
+        if bench in LOGIC_BENCHES:
+            continue
         for corner in CORNERS:
             if not bench_folders(spec_dir, bench, corner):
                 continue
@@ -591,8 +604,8 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
     core_report = read_report(Path(core_dir) / "report.json")
     core_values = read_values(Path(core_dir) / "spec" / "values.csv")
 
-    bias_rows, bias_comment = noise_bias.read_table(Path(noise_dir) / "enc_bias.csv")
-    cdet_rows, cdet_comment = noise_bias.read_table(Path(noise_dir) / "enc_cdet.csv", key="cdet_pf")
+    bias_rows, _ = noise_bias.read_table(Path(noise_dir) / "enc_bias.csv")
+    cdet_rows, _ = noise_bias.read_table(Path(noise_dir) / "enc_cdet.csv", key="cdet_pf")
 
     pulses = corner_curves(spec_dir, "pulse", PULSE_FILE)
     delays = corner_curves(spec_dir, "timewalk", TIMEWALK_FILE, ("charge_fc", "delay_ns"))
@@ -616,7 +629,7 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
 
     by_row = {row["name"]: bench_of(row) for row in rows}
     disagree = [entry for entry in values if entry.row in by_row and entry.netlist == "schematic"
-                and by_row[entry.row] not in MODEL_BENCHES
+                and by_row[entry.row] not in MODEL_BENCHES + LOGIC_BENCHES
                 and netlist(spec_dir, by_row[entry.row], entry.corner)[0] == "extracted"]
 
     labels = {bench: bench_label(spec_dir, bench) for bench in ("pulse", "timewalk", "offset")}
@@ -724,8 +737,9 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
         + f"In this run {' and '.join(extracted) or 'no cell'} "
         f"{'are' if len(extracted) != 1 else 'is'} simulated from {' and '.join(sources) or 'no'} extraction, "
         f"and {', '.join(schematic)} from their schematics. A row marked \"extracted\" ran with the extracted "
-        "cells and the other blocks' schematics, one marked \"schematic\" with schematics alone, and one marked "
-        "\"model\" on the Verilog-A model.",
+        "cells and the other blocks' schematics, one marked \"schematic\" with schematics alone, one marked "
+        "\"model\" on the Verilog-A model, and one marked \"logic\" on the calibration logic in Icarus or the "
+        "OpenROAD flow.",
         "",
     ]
 
@@ -777,14 +791,14 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
         "",
         "### ENC against detector capacitance",
         "",
-        f"From `make noise-bias` ({cdet_comment}), the noise bench at BIAS code {noise_bias.DEFAULT_CODE} "
-        f"({labels['cdet']}).",
+        f"The noise bench at BIAS code {noise_bias.DEFAULT_CODE} through `make noise-bias` ({labels['cdet']}). "
+        "Like the model runs, the sweep records no commit of its own.",
         "",
         "![ENC against detector capacitance](datasheet_enc_cdet.png)",
         "",
         "### ENC against the BIAS code",
         "",
-        f"From `make noise-bias` ({bias_comment}), 13 pF ({labels['bias']}). The best code is the lowest "
+        f"The noise bench at 13 pF through `make noise-bias` ({labels['bias']}). The best code is the lowest "
         "ENC among the codes run, so it is known to the spacing of those codes.",
         "",
         markdown_table(("Corner", "Best code", "ENC at the best code (e rms)",
@@ -817,9 +831,9 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
         "",
     ]
     lines += ["## Model runs", "",
-              f"From `make scurve SEEDS=200` ({Path(scurve_dir).name}) and `make model-runs` ({Path(runs_dir).name}), "
-              "read from their folders when the datasheet is made. Those runs record no commit of their own. "
-              "Their cards come from the model bench at tt and slow (`build/model_card_CORNER.sp`).", ""]
+              f"From `make scurve SEEDS=200` and `make model-runs`, read from {shown(scurve_dir)} and {shown(runs_dir)} "
+              "when the datasheet is made. Those runs record no commit of their own. Their cards come from the "
+              "model bench at tt and slow (`build/model_card_CORNER.sp`).", ""]
     lines += model_section(scurve_dir, runs_dir, out_dir)
     lines.append("")
     lines += [
