@@ -40,7 +40,7 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - on the model (tt card of the model bench), the threshold moves by -0.42, -0.24, -0.087,
        -0.002 and +0.004 fC after the strip settles, with reset released 20, 50, 100, 200 us and
        1 ms after power-up, so 200 us is enough and the README's 1 ms leaves five times that
-       (make model-runs on 66d5c0f)
+       (make model-runs on 66d5c0f, the same on c15e711)
    * - 3
      - Stage 1's base current through the 130 kohm low-pass resistor is a systematic offset of
        0.6 to 2.3 fC.
@@ -97,7 +97,7 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - the model's calibration runs with transient noise
      - 156 calibrations at each corner's card, offsets drawn with sigma 0.035 fC plus six across
        the range: residual sigma 0.037 fC and none above 0.1 fC at tt (752 e), 0.046 fC and 2 of
-       156 (1.3 %) above 0.1 fC at slow (969 e), worst 0.126 fC (make model-runs on 66d5c0f)
+       156 (1.3 %) above 0.1 fC at slow (969 e), worst 0.126 fC (make model-runs on 66d5c0f, the same on c15e711)
    * - 10
      - At slow the csa level Vbe + Ib Rf leaves the load in triode at the top codes.
      - limits the bias range at slow
@@ -210,7 +210,7 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - model runs of the tail after 40 fC and 100 fC hits and of the shift against the hit rate
      - 10 us after a 40 fC hit the baseline is 0.82 mV off (0.015 fC), after 100 fC 3.1 mV
        (0.057 fC); 4 fC hits move it by -0.032 fC at 400 kHz and -0.18 fC at 1 MHz, a third of the
-       plan's estimate at 400 kHz (make model-runs on 66d5c0f, tt card)
+       plan's estimate at 400 kHz (make model-runs on 66d5c0f and c15e711, tt card)
    * - T5
      - The correction stage's noise reaches stage 2 unfiltered (37 e for one PMOS source), and a PTAT
        correction current covers only about 4 sigma of the offset at fast and cold.

@@ -90,7 +90,9 @@ corners code 26 is within 2 % of the best code run.
 The whole channel calibrates and detects at every corner, and every transistor row of the
 specification is met, the stretch rows for ENC and for the untrimmed offset too. The results of the
 model, the logic's bench and reset test and the OpenROAD flow are given below. What is still open
-stands in `signoff/pending`, which `.ci/run` prints.
+stands in `signoff/pending`, which `.ci/run` prints. The datasheet, doc/datasheet.md, gives every
+row at every corner with its netlist, the main curves, power by block and the model runs, from the
+sign-off runs on c15e711.
 
 ## Model, logic and flow
 
@@ -102,8 +104,8 @@ ENC. Its predicted pulse gain is within 0.23, 0.39, 0.61 and 0.71 % of the trans
 tt, slow, cold and fast (`.ci/run` on a clean clone of 951c5d0, SIGNOFF PASS thump with 24 of 24
 rows and 3 of 3 faults).
 
-Model runs (`make scurve SEEDS=200` and `make model-runs` on 66d5c0f, cards from the model bench at tt
-and slow):
+Model runs (`make scurve SEEDS=200` and `make model-runs` on 66d5c0f, and again on c15e711 with the
+same figures to the digits shown, cards from the model bench at tt and slow):
 
 | Run | Result |
 |---|---|
@@ -208,5 +210,5 @@ and Netgen behind signoff's DRC, extraction and LVS.
 | thump/ | tables, ENC from a noise spectrum, the noise-versus-bias sweep, the model bench and its fits, s-curves and model runs, the logic and flow benches' readers, the datasheet |
 | tests/ | pytest, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the channel configuration (thump.toml), the drawn core's (core.toml), the locked limits copy, and pending |
-| doc/ | design review table, design notes, plots |
+| doc/ | the datasheet (made by `make datasheet`), design review table, design notes, plots |
 | flow/ | synthesis and power scripts for the logic, and the OpenROAD flow's configuration, SDC and run script |
