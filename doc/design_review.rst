@@ -97,7 +97,8 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - the model's calibration runs with transient noise
      - 156 calibrations at each corner's card, offsets drawn with sigma 0.035 fC plus six across
        the range: residual sigma 0.037 fC and none above 0.1 fC at tt (752 e), 0.046 fC and 2 of
-       156 (1.3 %) above 0.1 fC at slow (969 e), worst 0.126 fC (make model-runs on 66d5c0f, the same on c15e711)
+       156 (1.3 %) above 0.1 fC at slow (969 e), worst 0.126 fC (make model-runs on 66d5c0f, the
+       same on c15e711)
    * - 10
      - At slow the csa level Vbe + Ib Rf leaves the load in triode at the top codes.
      - limits the bias range at slow

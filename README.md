@@ -83,9 +83,9 @@ The noise is dominated by the input transistor (621 e of 752 e at tt, 847 e of 9
 collector and base shot noise with rbb together), then the two halves of Rf (178 e each at tt); the
 servo adds 52 to 62 e in quadrature, under 0.7 % of the noise power (noise bench, post.log of the
 same run). At slow the stretch ENC row holds by 3 %, short of the 10 % margin aimed at: the input
-transistor's shot noise at 70 C is most of it at the default BIAS code 26. `make noise-bias` on c15e711 (extracted core, codes 14 to
-30 in steps of 4) finds the lowest ENC at slow at code 18, 941 e against 969 e at 26; at the other
-corners code 26 is within 2 % of the best code run.
+transistor's shot noise at 70 C is most of it at the default BIAS code 26. `make noise-bias` on
+c15e711 (extracted core, codes 14 to 30 in steps of 4) finds the lowest ENC at slow at code 18, 941 e
+against 969 e at 26; at the other corners code 26 is within 2 % of the best code run.
 
 The whole channel calibrates and detects at every corner, and every transistor row of the
 specification is met, the stretch rows for ENC and for the untrimmed offset too. The results of the
