@@ -66,8 +66,8 @@ power-blocks: kit rtl $(CORE_GDS)
 
 # from the last sign-off runs and sweeps, each made first where there is none
 datasheet: kit rtl model $(CORE_GDS)
-	test -f build/signoff/core/report.json || signoff run signoff/core.toml -j 2 || test -f build/signoff/core/report.json
-	test -f build/signoff/thump/report.json || signoff run $(CONFIG) -j 2 || test -f build/signoff/thump/report.json
+	test -f build/signoff/core/report.json || signoff run signoff/core.toml || test -f build/signoff/core/report.json
+	test -f build/signoff/thump/report.json || signoff run $(CONFIG) || test -f build/signoff/thump/report.json
 	test -f build/noise_bias/enc_bias.csv -a -f build/noise_bias/enc_cdet.csv || $(MAKE) noise-bias
 	test -f build/power_blocks/spec/power_blocks/fast/blocks.csv || $(MAKE) power-blocks
 	test -f build/scurve/scurve.csv || $(MAKE) scurve

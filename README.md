@@ -182,7 +182,8 @@ enc_cdet.csv, about 10 minutes), `make ramp CORNER=cold` calibrates the channel 
 above (about 6 minutes), and `make crossings` runs each block's shortest bench at the corners
 between the locked ones. `make datasheet` reads build/signoff/thump and build/signoff/core and the
 folders of noise-bias, power-blocks, scurve and model-runs, and makes first whichever of them is
-missing, so from a clean clone it takes about an hour.
+missing. From a clean clone those runs take about 50 minutes together (their times on c15e711,
+the sign-off runs on all cores as in `make check`).
 
 ## Tools
 
