@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from thump import model_summary, noise_bias, plots
+from thump import model_summary, noise_bias, plots, power_blocks
 
 ROOT = Path(__file__).resolve().parents[1]
 MADE_BY = "make datasheet"
@@ -33,8 +33,6 @@ TRIM_FILE = "offset_codes.txt"
 TRIM_HEADER = ("code", "half", "trip_fc")
 TRIM_SCAN = Path("model_trim") / "trim_codes.txt"
 TRIM_SCAN_HEADER = ("code", "threshold_mv")
-BLOCKS_FILE = "blocks.csv"
-BLOCKS_HEADER = ["block", "supply", "current_ua", "power_uw"]
 
 
 class DatasheetError(RuntimeError):
@@ -503,12 +501,12 @@ def read_blocks(path):
         raise DatasheetError(f"{path}: not found")
     with path.open(newline="") as handle:
         rows = list(csv.reader(handle))
-    if not rows or rows[0] != BLOCKS_HEADER:
-        raise DatasheetError(f"{path}:1: header is {rows[0] if rows else None!r}, expected {','.join(BLOCKS_HEADER)}")
+    if not rows or rows[0] != power_blocks.HEADER:
+        raise DatasheetError(f"{path}:1: header is {rows[0] if rows else None!r}, expected {','.join(power_blocks.HEADER)}")
     blocks = []
     for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(BLOCKS_HEADER):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(BLOCKS_HEADER)}")
+        if len(fields) != len(power_blocks.HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(power_blocks.HEADER)}")
         try:
             current, power = float(fields[2]), float(fields[3])
         except ValueError:
@@ -523,7 +521,7 @@ def read_blocks(path):
 
 def block_power(blocks_dir):
     """Rows of block, supply and power (uW) at each corner, and the corners' totals."""
-    tables = {corner: read_blocks(Path(blocks_dir) / "spec" / "power_blocks" / corner / BLOCKS_FILE)
+    tables = {corner: read_blocks(Path(blocks_dir) / "spec" / "power_blocks" / corner / power_blocks.TABLE)
               for corner in CORNERS}
     keys = [(block, supply) for block, supply, _, _ in tables["tt"]]
     for corner, blocks in tables.items():
@@ -560,8 +558,7 @@ def model_section(scurve_dir, runs_dir, out_dir):
                 raise DatasheetError(f"model runs: {source} not found")
             target = Path(out_dir) / f"datasheet_{source.name}"
             shutil.copyfile(source, target)
-            if target.stat().st_size > PLOT_LIMIT_BYTES:
-                raise DatasheetError(f"{source}: {target.stat().st_size} bytes, more than {PLOT_LIMIT_BYTES}")
+            plots.check_size(target, PLOT_LIMIT_BYTES)
             line = line.replace(match.group(0), f"![{match.group(1)}]({target.name})")
         lines.append(line)
     return lines
@@ -639,7 +636,7 @@ def write(out_dir, run_dir, core_dir, noise_dir, pending_path, scurve_dir, runs_
     out_dir.mkdir(parents=True, exist_ok=True)
     benches = sorted({bench_of(row) for row in rows})
     extracted, schematic, sources = provenance_note(spec_dir, benches)
-    run_name = f"the sign-off run in {Path(run_dir).relative_to(ROOT) if Path(run_dir).is_relative_to(ROOT) else run_dir}"
+    run_name = f"the sign-off run in {shown(run_dir)}"
 
     # plots
     plot_curves(out_dir / "datasheet_pulse.png",

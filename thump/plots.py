@@ -23,6 +23,11 @@ def save_figure(figure, path, limit_bytes=None):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+    if limit_bytes is not None:
+        check_size(path, limit_bytes)
+
+
+def check_size(path, limit_bytes):
     size = Path(path).stat().st_size
-    if limit_bytes is not None and size > limit_bytes:
+    if size > limit_bytes:
         raise PlotError(f"{path}: {size} bytes, more than {limit_bytes}")

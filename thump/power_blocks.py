@@ -12,6 +12,8 @@ from thump import model_bench
 from thump.model_bench import BenchError
 
 DECK = "power_blocks.sp"
+TABLE = "blocks.csv"
+HEADER = ["block", "supply", "current_ua", "power_uw"]
 CHANNEL = "channel.sp"
 SUPPLIES = ("AVDD", "DVDD")
 # the block currents must add up to the AVDD source's
@@ -184,7 +186,7 @@ def block_power(listing, feeds):
 def write_table(path, rows):
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["block", "supply", "current_ua", "power_uw"])
+        writer.writerow(HEADER)
         for block, supply, current, power in rows:
             writer.writerow([block, supply.lower(), f"{current:.6g}", f"{power:.6g}"])
 
@@ -214,7 +216,7 @@ def main(argv=None):
         print(f"power_blocks: {error}", file=sys.stderr)
         return 1
 
-    write_table(folder / "blocks.csv", rows)
+    write_table(folder / TABLE, rows)
     totals = {}
     for block, supply, current, power in rows:
         totals[block] = totals.get(block, 0.0) + power
