@@ -64,10 +64,12 @@ noise-bias: kit rtl $(CORE_GDS)
 power-blocks: kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) power_blocks --corner tt,slow,cold,fast -j 2 --out build/power_blocks
 
-# from the last sign-off runs and sweeps, each made first where there is none
+# from the last sign-off runs and sweeps, each made first where there is none; a partial sign-off run
+# (make layout leaves one) is run again whole, and both are checked before the sweeps start
 datasheet: kit rtl model $(CORE_GDS)
-	test -f build/signoff/core/report.json || signoff run signoff/core.toml || test -f build/signoff/core/report.json
-	test -f build/signoff/thump/report.json || signoff run $(CONFIG) || test -f build/signoff/thump/report.json
+	$(PYTHON) -m thump.datasheet --whole build/signoff/core || signoff run signoff/core.toml || true
+	$(PYTHON) -m thump.datasheet --whole build/signoff/thump || signoff run $(CONFIG) || true
+	$(PYTHON) -m thump.datasheet --whole build/signoff/core build/signoff/thump
 	test -f build/noise_bias/enc_bias.csv -a -f build/noise_bias/enc_cdet.csv || $(MAKE) noise-bias
 	test -f build/power_blocks/spec/power_blocks/fast/blocks.csv || $(MAKE) power-blocks
 	test -f build/scurve/scurve.csv || $(MAKE) scurve

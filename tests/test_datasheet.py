@@ -236,6 +236,43 @@ def test_read_report(tmp_path):
         datasheet.read_report(tmp_path / "absent.json")
 
 
+def write_run(folder, verdict, not_run=(), spec=True, values=True):
+    checks = {"spec": {"items": []}} if spec else {"drc": {"items": []}}
+    folder.mkdir(parents=True, exist_ok=True)
+    report = {"verdict": verdict, "not_run": list(not_run), "checks": checks, "inputs": {"a.sp": "0"}}
+    (folder / "report.json").write_text(json.dumps(report))
+    if values:
+        (folder / "spec").mkdir(exist_ok=True)
+        (folder / "spec" / "values.csv").write_text("")
+    return folder
+
+
+def test_whole_run(tmp_path):
+    assert datasheet.whole_run(write_run(tmp_path / "open", "OPEN"))["verdict"] == "OPEN"
+    assert datasheet.whole_run(write_run(tmp_path / "fail", "FAIL"))["verdict"] == "FAIL"
+
+
+@pytest.mark.parametrize("verdict, not_run, spec, values, message", [
+    ("PARTIAL", ("pex", "spec"), False, False, "partial sign-off run .not run: pex, spec"),
+    ("PASS", ("spec",), True, True, "partial"),
+    ("PASS", (), False, True, "no spec check"),
+    ("PASS", (), True, False, "values.csv: not found"),
+])
+def test_whole_run_refuses(tmp_path, verdict, not_run, spec, values, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.whole_run(write_run(tmp_path / "run", verdict, not_run, spec, values))
+    with pytest.raises(DatasheetError, match="not found"):
+        datasheet.whole_run(tmp_path / "absent")
+
+
+def test_command_checks_whole_runs(tmp_path, capsys):
+    whole, partial = write_run(tmp_path / "thump", "PASS"), write_run(tmp_path / "core", "PARTIAL", ("spec",))
+    assert datasheet.main(["--whole", str(whole)]) == 0
+    assert datasheet.main(["--whole", str(whole), str(partial), "--out", str(tmp_path / "doc")]) == 1
+    assert "partial sign-off run" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
 # README
 
 def test_readme_parts(tmp_path):

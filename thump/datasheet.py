@@ -240,6 +240,19 @@ def read_report(path):
     return report
 
 
+def whole_run(run_dir):
+    """The report of a sign-off run that ran every check, with its table of values. A run limited by
+    --only (as make layout leaves it) is partial and can't feed the datasheet."""
+    report = read_report(Path(run_dir) / "report.json")
+    if report["verdict"] == "PARTIAL" or report.get("not_run"):
+        raise DatasheetError(f"{run_dir}: a partial sign-off run (not run: {', '.join(report.get('not_run', [])) or 'none listed'})")
+    row_statuses(report)
+    values = Path(run_dir) / "spec" / "values.csv"
+    if not values.is_file():
+        raise DatasheetError(f"{values}: not found")
+    return report
+
+
 def row_statuses(report):
     """Row name to signoff's status and text, from the spec check."""
     spec = report["checks"].get("spec")
@@ -884,7 +897,17 @@ def main(argv=None):
     parser.add_argument("--model-runs", type=Path, default=ROOT / "build" / "model_runs")
     parser.add_argument("--power-blocks", type=Path, default=ROOT / "build" / "power_blocks")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--whole", type=Path, nargs="+", metavar="RUN",
+                        help="only check that each sign-off run folder holds a whole run, and write nothing")
     arguments = parser.parse_args(argv)
+    if arguments.whole:
+        try:
+            for run_dir in arguments.whole:
+                whole_run(run_dir)
+        except DatasheetError as error:
+            print(f"thump.datasheet: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         path = write(arguments.out, arguments.run.resolve(), arguments.core_run.resolve(),
                      arguments.noise.resolve(), arguments.pending, arguments.scurve.resolve(),
