@@ -6,23 +6,46 @@ THUMP start-up: supply ramp with reset held, until the shaper baseline has settl
 .include static_pins.inc
 
 * Time counts from the supplies reaching their final value (1 us). Half a trim step is 2.6 mV at the
-* shaper output; the csa output is printed for the front end's own settling. With both supplies at
-* 0 V every node starts at 0 V, so the transient starts from that state (uic); an operating point at
-* zero supply stalls the npn models at cold. The 1 ns step carries the shaper through its start at
-* the fast process, hot and at the low supply, where 2 ns stopped with 'timestep too small'.
+* shaper output. With both supplies at 0 V every node starts at 0 V, so the transient starts from that
+* state (uic); an operating point at zero supply stalls the npn models at cold. The final values are
+* the operating point with the supplies up and the settle switches still held, found after the
+* transient, so the transient only needs to cover the start-up itself.
+* Maximum step 0.2 ns. At the fast process and 70 C the csa output shoots up to about 1.5 V while the
+* input transistor turns on, near 1.3 us, and 1 ns steps stopped there with 'timestep too small'.
 .control
 save v(shp) v(shn) v(x_channel.csa_out)
-tran 1n 20u uic
+tran 0.2n 4u 0 0.2n uic
 let vd = v(shp) - v(shn)
-meas tran vd_final find vd at=19.9u
-let vd_error = abs(vd - vd_final)
-meas tran t_shaper when vd_error=2.6m fall=last
 let csa_out = v(x_channel.csa_out)
-meas tran csa_final find csa_out at=19.9u
-let csa_error = abs(csa_out - csa_final)
+let vd_end = vd[length(vd) - 1]
+set vd_end = $&vd_end
+let csa_end = csa_out[length(csa_out) - 1]
+set csa_end = $&csa_end
+
+alterparam supply_start = 1
+reset
+op
+let vd_final = v(shp) - v(shn)
+set vd_final = $&vd_final
+let csa_final = v(x_channel.csa_out)
+set csa_final = $&csa_final
+setplot tran1
+
+* The csa output is held within 0.5 mV of its operating point only where the strip's coupling
+* capacitor no longer pulls current through the Rf switch, which takes 300 us, so its own settling is
+* judged against its value at the end of the run.
+let vd_error = abs(vd - $vd_final)
+let end_error = abs($vd_end - $vd_final)
+if end_error > 2.6m
+  let settle_us = 3
+else
+  meas tran t_shaper when vd_error=2.6m fall=last
+  let settle_us = (t_shaper - 1u) * 1e6
+end
+let csa_error = abs(csa_out - $csa_end)
 meas tran t_csa when csa_error=0.5m fall=last
-let settle_us = (t_shaper - 1u) * 1e6
 let csa_settle_us = (t_csa - 1u) * 1e6
-print settle_us csa_settle_us
+let end_error_mv = end_error * 1000
+print settle_us csa_settle_us end_error_mv
 .endc
 .end
