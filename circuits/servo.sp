@@ -10,11 +10,12 @@ xm_tail_in_1 tail_in IBIAS tail_in_mid VSS sg13_hv_nmos w=0.5u l=50u ng=1 ad=0.1
 xm_tail_in_2 tail_in_mid IBIAS VSS VSS sg13_hv_nmos w=0.5u l=50u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * sense low-pass, 1 Mohm against 2 pF and the pair's 1.7 pF of gate, 40 kHz
-* far below the shaper's band and far above the loop's 2 kHz crossover
+* far below the shaper's band and far above the loop's 2 kHz crossover; HV NMOS capacitors at the shaper
+* output's level, 0.97 to 1.23 V
 xr_sense_p SHP sense_p VSS rhigh w=1u l=183.5u b=3
 xr_sense_n SHN sense_n VSS rhigh w=1u l=183.5u b=3
-xc_sense_p sense_p VSS cap_cmim w=36.5u l=36.5u
-xc_sense_n sense_n VSS cap_cmim w=36.5u l=36.5u
+xc_sense_p VSS sense_p VSS VSS sg13_hv_nmos w=32u l=16u ng=2 ad=6.08p as=10.88p pd=32.76u ps=65.36u
+xc_sense_n VSS sense_n VSS VSS sg13_hv_nmos w=32u l=16u ng=2 ad=6.08p as=10.88p pd=32.76u ps=65.36u
 
 * integrator input pair
 * 1600 um2 a device, 0.25 mV sigma for the pair; it sees only slow signals, so its gate load is free
@@ -34,7 +35,8 @@ xc_int_3 VSS integrator VSS VSS sg13_hv_nmos w=32u l=30u ng=2 ad=3.7p as=7.4p pd
 * reference level, 0.65 AVDD, filtered to 240 kHz
 xr_ref_top AVDD reference VSS rhigh w=1u l=98.2u b=3
 xr_ref_bottom reference VSS VSS rhigh w=1u l=183.5u b=3
-xc_ref reference VSS cap_cmim w=36.5u l=36.5u
+* HV NMOS capacitor, 2 pF at 0.93 to 1.02 V
+xc_ref VSS reference VSS VSS sg13_hv_nmos w=32u l=16u ng=2 ad=6.08p as=10.88p pd=32.76u ps=65.36u
 
 * zero correction while SETTLE_N is low
 * The correction and return currents are switched off, so the shaper starts as it would with no servo,

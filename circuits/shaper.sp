@@ -9,36 +9,24 @@
 * W/L = 40 keeps the mirror near weak inversion, so the stage 1 tail still works at 0.1 V
 xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ad=6p as=7.2p pd=46u ps=56u
 
-* direct input, matched series resistor
-* same 130 kohm as the low-pass resistor, so both bases see the same DC resistance
-xr_series1 IN series_mid VSS rhigh w=1u l=42.4u
-xr_series2 series_mid base_direct VSS rhigh w=1u l=42.4u
-* bypass, a copy of the low-pass capacitor
-* 2 pF would pass the signal; 10 pF gives this base the copy's 1.3 us, so the settle switches' release
-* (their charge, and the step of the base current's drop across 130 kohm) decays alike on both bases
-* and cancels in stage 1. Top plates on the base, as on the copy, so neither base gets a bottom plate.
-xc_bypass1 base_direct IN cap_cmim w=40.8u l=40.8u
-xc_bypass2 base_direct IN cap_cmim w=40.8u l=40.8u
-xc_bypass3 base_direct IN cap_cmim w=40.8u l=40.8u
-xc_bypass4 base_direct IN cap_cmim w=40.8u l=40.8u
+* Stage 1's direct input takes the csa output as it is. The copy's 130 kohm drops its base by
+* Ib x 130 kohm (2 to 6 mV) against the direct base, which the offset servo nulls with the rest of the
+* shaper's offset; no series resistor on the direct side, so no bypass capacitor and no resistor noise.
 
 * low-passed copy, 130 kohm and 10 pF, 1.3 us
 xr_lowpass1 IN lowpass_mid VSS rhigh w=1u l=42.4u
 xr_lowpass2 lowpass_mid base_copy VSS rhigh w=1u l=42.4u
-xc_lowpass1 base_copy VSS cap_cmim w=40.8u l=40.8u
-xc_lowpass2 base_copy VSS cap_cmim w=40.8u l=40.8u
-xc_lowpass3 base_copy VSS cap_cmim w=40.8u l=40.8u
-xc_lowpass4 base_copy VSS cap_cmim w=40.8u l=40.8u
+* HV NMOS capacitor to VSS; the node sits at 0.84 to 1.04 V over the corners, in strong inversion
+xc_lowpass VSS base_copy VSS VSS sg13_hv_nmos w=160u l=16u ng=4 ad=30.4p as=42.4p pd=161.52u ps=242.12u
 
-* settle switches, on while SETTLE_N is low
-* Own n-wells on IN keep the gate drive near 0.9 V; W = 10 um lets the 10 pF copy follow the csa
-* within 0.1 us at start-up. Keep the two equal: only then do their release charges cancel.
-xm_settle_direct IN SETTLE_N base_direct IN sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
+* settle switch, on while SETTLE_N is low
+* own n-well on IN keeps the gate drive near 0.9 V; W = 10 um lets the 10 pF copy follow the csa within
+* 0.1 us at start-up
 xm_settle_copy IN SETTLE_N base_copy IN sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.5p as=3p pd=11.2u ps=22.4u
 
 * stage 1, gain 7 at midband
 * Nx=4 at 15 uA each keeps the current density 11 times below the input transistor's, for tail headroom at fast
-xq_1a stage1_a base_direct tail1 VSS npn13G2 Nx=4 selft=0
+xq_1a stage1_a IN tail1 VSS npn13G2 Nx=4 selft=0
 xq_1b stage1_b base_copy tail1 VSS npn13G2 Nx=4 selft=0
 * loads, 24 kohm; with Rb they set the midband gain gm (RL || Rb)
 xr_load1a AVDD stage1_a VSS rppd w=1u l=92.5u
@@ -71,12 +59,13 @@ xr_b2 SERVO_MID SERVO_B VSS rppd w=1u l=100.4u
 * stage 2, gain 15, integrating
 xq_2a SHN SERVO_A tail2 VSS npn13G2 Nx=2 selft=0
 xq_2b SHP SERVO_B tail2 VSS npn13G2 Nx=2 selft=0
-* loads 21 kohm with 0.69 pF of cmim; the thresh_amp gates, the servo's sense resistors and the
-* drawn wiring bring the node to about 1 pF, RC near 22 ns; the csa rise and stage 1 add the rest
+* loads 21 kohm with 0.7 pF; the thresh_amp gates, the servo's sense resistors and the drawn wiring bring
+* the node to about 1 pF, RC near 22 ns; the csa rise and stage 1 add the rest
 xr_load2a AVDD SHN VSS rppd w=1u l=81.1u
 xr_load2b AVDD SHP VSS rppd w=1u l=81.1u
-xc_load2a AVDD SHN cap_cmim w=21.5u l=21.5u
-xc_load2b AVDD SHP cap_cmim w=21.5u l=21.5u
+* HV NMOS capacitors to VSS; the outputs sit at 0.97 to 1.23 V, and a 10 fC hit takes one down by 0.2 V
+xc_load2a VSS SHN VSS VSS sg13_hv_nmos w=17u l=10u ng=2 ad=3.23p as=5.78p pd=17.76u ps=35.36u
+xc_load2b VSS SHP VSS VSS sg13_hv_nmos w=17u l=10u ng=2 ad=3.23p as=5.78p pd=17.76u ps=35.36u
 * tail, 40 uA PTAT
 xm_tail2 tail2 IBIAS VSS VSS sg13_hv_nmos w=320u l=1u ng=32 ad=48p as=50.4p pd=352u ps=376u
 

@@ -40,14 +40,14 @@ SHAPER = {
     "settle": ("pmosHV", 10, 0.45, 2),
     "stage1": "DABBAABBAD",                # npn13G2 units, a and b, common centroid with dummies
     "stage2": "DABBAD",
-    "series_r": 42.4,                      # rhigh, 2 segments, direct path and low-pass copy alike
-    "input_c": 40.8,                       # 4 units a path
+    "lowpass_r": 42.4,                     # rhigh, 2 segments
+    "lowpass_c": ("nmosHV", 160, 16, 4),   # MOS capacitor, 10 pF
     "load1_r": 92.5,                       # rppd
     "pz_r": 74.1,                          # rhigh, 2 segments a side
     "pz_c": 8.165,                         # 5 units a side
     "rb": 100.4,                           # rppd, one a side
     "load2_r": 81.1,                       # rppd
-    "load2_c": 21.5,
+    "load2_c": ("nmosHV", 17, 10, 2),      # MOS capacitor, 0.7 pF
 }
 
 # layers (number, datatype); labels use datatype 25
@@ -152,6 +152,12 @@ class Mos:
         for x in self.stripes[::2]:
             self.drawing.wire("Metal1", 0.16, (x, self.y), (x, bus_y))
         self.drawing.wire("Metal1", 0.5, (self.stripes[0], bus_y), (self.stripes[::2][-1], bus_y))
+
+    def tied(self, bus_y):
+        """Every stripe down to a Metal1 bus at bus_y, for a MOS capacitor."""
+        for x in self.stripes:
+            self.drawing.wire("Metal1", 0.16, (x, self.y), (x, bus_y))
+        self.drawing.wire("Metal1", 0.5, (self.stripes[0], bus_y), (self.stripes[-1], bus_y))
 
     def drains(self, bar_y, rows=2):
         """Odd stripes up to a Metal2 bar at bar_y, inside the channel's height."""
@@ -389,55 +395,47 @@ def shaper():
     d = Drawing("shaper")
     axis = 104
 
-    # input: direct path (bypass caps, series resistor) beside its low-pass copy
-    size = SHAPER["input_c"]
-    pitch = size + 3.2
-    capacitors(d, size, pitch, axis - 7 - size - pitch, 0, ["CC", "CC"], {"C": "base_direct"}, {"C": "IN"})
-    capacitors(d, size, pitch, axis + 7, 0, ["CC", "CC"], {"C": "base_copy"}, {"C": "VSS"})
-    # series and low-pass resistors between the two, IN ends inside, base ends outside
-    inputs = resistors(d, "rhigh", 1, SHAPER["series_r"], 4, axis - 5.7, 62.4 - SHAPER["series_r"], 2.5)
+    # low-passed copy: its two resistors on the axis, IN end left, and its MOS capacitor to the right
+    inputs = resistors(d, "rhigh", 1, SHAPER["lowpass_r"], 2, axis - 0.7, 62.4 - SHAPER["lowpass_r"], 2.5)
     d.wire("Metal1", 0.26, inputs[0][0], inputs[1][0])
-    d.wire("Metal1", 0.26, inputs[2][0], inputs[3][0])
-    d.wire("Metal1", 0.26, inputs[1][1], inputs[2][1])
-    into = (axis, inputs[1][1][1])
-    d.via("Metal1", "Metal5", *into)
-    d.wire("Metal5", 0.7, into, (axis - 9, into[1]))
-    direct, copy = (inputs[0][1][0], 70), (inputs[3][1][0], 70)
-    for (x, y), towards in ((direct, axis - 7 - 3), (copy, axis + 7 + 3)):
-        d.via("Metal1", "TopMetal1", x, y)
-        d.wire("TopMetal1", 1.64, (x, y), (towards, y))
-        d.wire("Metal1", 0.26, (x, inputs[0][1][1]), (x, y))
-    copy_ground = (axis + 37, 80)
-    d.via("Metal3", "Metal5", *copy_ground)
+    into = (inputs[0][1][0], inputs[0][1][1] + 1.5)
+    d.wire("Metal1", 0.26, inputs[0][1], into)
+    d.via("Metal1", "Metal2", *into)
+    copy = (inputs[1][1][0], 70)
+    d.wire("Metal1", 0.26, inputs[1][1], copy)
+    d.via("Metal1", "Metal3", *copy)
+    lowpass_c = Mos(d, *SHAPER["lowpass_c"], axis + 6, 20)
+    lowpass_c.tied(18.9)
+    tap(d, "ptap1", lowpass_c.left, 17.7, lowpass_c.right - lowpass_c.left, 1)
+    d.wire("Metal1", 0.5, lowpass_c.gate, (lowpass_c.gate[0], 66), (copy[0], 66))
 
-    # settle switches, one n-well on IN
+    # settle switch in its own n-well on IN
     ys = 90
-    settle_direct = Mos(d, *SHAPER["settle"], axis - 5, ys)
-    settle_copy = Mos(d, *SHAPER["settle"], axis + 3.3, ys)
-    tap(d, "ntap1", axis - 0.5, ys, 1, settle_direct.height)
-    d.box("NWell", axis - 7, ys - 2.5, axis + 7.3, settle_direct.top + 1.2)
-    d.box("ThickGateOx", axis - 7, ys - 2.5, axis + 7.3, settle_direct.top + 1.2)
-    for one, (x, y) in ((settle_direct, direct), (settle_copy, copy)):
-        one.sources(ys - 1.1)
-        one.drains(ys + 2.5)
-        d.wire("Metal1", 0.5, (one.stripes[0], ys - 1.1), (x, ys - 1.1))
-        d.via("Metal1", "Metal3", x, ys - 1.1)
-    d.wire("Metal2", 0.5, (settle_direct.stripes[1], ys + 2.5), (settle_copy.stripes[1], ys + 2.5))
+    settle = Mos(d, *SHAPER["settle"], axis + 3.3, ys)
+    tap(d, "ntap1", axis - 0.5, ys, 1, settle.height)
+    d.box("NWell", axis - 2, ys - 2.5, axis + 7.3, settle.top + 1.2)
+    d.box("ThickGateOx", axis - 2, ys - 2.5, axis + 7.3, settle.top + 1.2)
+    settle.sources(ys - 1.1)
+    settle.drains(ys + 2.5)
+    d.wire("Metal1", 0.5, (settle.stripes[0], ys - 1.1), (copy[0], ys - 1.1))
+    d.via("Metal1", "Metal3", copy[0], ys - 1.1)
+    in_line = axis - 3
+    d.wire("Metal2", 0.5, (in_line, ys + 2.5), (settle.stripes[1], ys + 2.5))
+    d.via("Metal2", "Metal3", in_line, ys + 2.5)
     d.via("Metal1", "Metal2", axis, ys + 2.5)
-    d.wire("Metal2", 0.5, (axis, ys + 2.5), into)
-    settle_n = settle_direct.top + 2
-    for one in (settle_direct, settle_copy):
-        d.wire("Metal1", 0.5, one.gate, (one.gate[0], settle_n))
-        d.via("Metal1", "Metal2", one.gate[0], settle_n)
-    d.wire("Metal2", 0.5, (settle_direct.gate[0], settle_n), (settle_copy.gate[0], settle_n))
+    d.wire("Metal2", 0.5, (axis, ys + 2.5), (axis, into[1]), into)
+    settle_n = settle.top + 2
+    d.wire("Metal1", 0.5, settle.gate, (settle.gate[0], settle_n))
+    d.via("Metal1", "Metal2", settle.gate[0], settle_n)
+    d.wire("Metal2", 0.5, (axis - 1, settle_n), (settle.gate[0], settle_n))
 
     # stage 1 and stage 2 pairs, common centroid about the axis
     y1, y2 = 108, 124
     npn_row(d, SHAPER["stage1"], axis, y1, {"A": y1 + 3, "B": y1 + 4.2}, {"A": y1 - 3, "B": y1 - 4.2})
     npn_row(d, SHAPER["stage2"], axis, y2, {"A": y2 + 3, "B": y2 + 4.2}, {"A": y2 - 3, "B": y2 - 4.2})
-    for (x, _), line in ((direct, y1 - 3), (copy, y1 - 4.2)):
+    for (x, y), line in (((in_line, ys + 2.5), y1 - 3), (copy, y1 - 4.2)):
         d.via("Metal2", "Metal3", x, line)
-        d.wire("Metal3", 0.5, (x, 70), (x, line))
+        d.wire("Metal3", 0.5, (x, y), (x, line))
 
     # tails and the bias mirror, over one substrate tie
     yt = 150
@@ -458,7 +456,8 @@ def shaper():
         d.wire("Metal3", 0.5, (x, yt + 5), (x, y))
     ground = (axis + 37, yt - 1.8)
     d.via("Metal1", "Metal3", *ground)
-    d.wire("Metal3", 0.5, ground, copy_ground)
+    d.via("Metal1", "Metal3", ground[0], 18.9)
+    d.wire("Metal3", 0.5, ground, (ground[0], 18.9))
 
     # the two sides, mirror images about the axis: loads, pole-zero network, Rb
     avdd, rb_y = 196, 190
@@ -498,15 +497,19 @@ def shaper():
         d.wire("Metal2", 0.5, far, (ends[3][0][0], far[1]))
         d.via("Metal2", "Metal3", ends[3][0][0], far[1])
         d.wire("Metal3", 0.5, (ends[3][0][0], servo), (ends[3][0][0], far[1]))
-        # stage 2 load capacitor
-        load_c = SHAPER["load2_c"]
-        capacitors(d, load_c, 0, left(36, load_c), 115, ["C"], {"C": "AVDD"}, {"C": "out"})
-        d.via("Metal2", "Metal5", at(40), out)
-        lid = (at(36 + load_c / 2), 115 + load_c + 3)
-        d.wire("TopMetal1", 1.64, (lid[0], 115 + load_c / 2), lid)
-        d.via("Metal2", "TopMetal1", *lid)
-        d.via("Metal2", "Metal3", lid[0], avdd)
-        d.wire("Metal3", 0.5, lid, (lid[0], avdd))
+        # stage 2 load capacitor, tied down to the tail's substrate bus
+        kind, width, length, fingers = SHAPER["load2_c"]
+        load_c = Mos(d, kind, width, length, fingers, left(36, fingers * length + 1.06), 114)
+        load_c.tied(112.9)
+        tap(d, "ptap1", load_c.left, 111.7, load_c.right - load_c.left, 1)
+        d.wire("Metal1", 0.5, load_c.gate, (load_c.gate[0], out))
+        d.via("Metal1", "Metal2", load_c.gate[0], out)
+        # its via sits between the side's Metal2 lines
+        drop = (at(tail1.left + 0.5), 116)
+        d.wire("Metal1", 0.5, (at(56), 112.9), (drop[0], 112.9), drop)
+        for y in (drop[1], yt - 1.1):
+            d.via("Metal1", "Metal3", drop[0], y)
+        d.wire("Metal3", 0.5, drop, (drop[0], yt - 1.1))
         # lines from the pairs out to this side
         for line, end in ((stage1, 13.5), (servo, 6), (out, 20)):
             d.wire("Metal2", 0.5, (at(end), line), (axis, line))

@@ -17,7 +17,7 @@ The pins as the README's Ports section gives them.
 | VTHP, VTHN | analog | threshold as a differential voltage at the shaper output, common mode 1.0 V |
 | BIAS[4:0] | static, 1.2 V | input transistor current, Ic = (code + 1) x 16 uA PTAT; default 26 |
 | CLK | 1.2 V | 40 MHz clock of the calibration logic |
-| SETTLE_N | 1.2 V | active low; shorts Rf, bypasses the load-gate filter, ties both shaper stage 1 inputs to the csa output and holds the offset servo at zero correction. Release it at least 1 ms before RST_N. |
+| SETTLE_N | 1.2 V | active low; shorts Rf, bypasses the load-gate filter, ties the shaper's low-passed copy to the csa output and holds the offset servo at zero correction. Release it at least 1 ms before RST_N. |
 | RST_N | 1.2 V | active-low reset of the calibration logic; calibration starts at its release |
 | TRIM[3:0], HALF | 1.2 V | from the logic. Each TRIM LSB raises the zero-charge threshold by one step (0.1 fC); HALF high raises it by half a step against HALF low. |
 | HIT | 1.2 V | high while the shaper output is above the threshold; drives one standard-cell input |
