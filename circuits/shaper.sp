@@ -10,7 +10,7 @@
 xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ad=6p as=7.2p pd=46u ps=56u
 
 * Stage 1's direct input takes the csa output as it is. The copy's 130 kohm drops its base by
-* Ib x 130 kohm (2 to 6 mV) against the direct base, which the offset servo nulls with the rest of the
+* Ib x 130 kohm (0.5 to 6 mV) against the direct base, which the offset servo nulls with the rest of the
 * shaper's offset; no series resistor on the direct side, so no bypass capacitor and no resistor noise.
 
 * low-passed copy, 130 kohm and 10 pF, 1.3 us
@@ -63,7 +63,8 @@ xq_2b SHP SERVO_B tail2 VSS npn13G2 Nx=2 selft=0
 * the node to about 1 pF, RC near 22 ns; the csa rise and stage 1 add the rest
 xr_load2a AVDD SHN VSS rppd w=1u l=81.1u
 xr_load2b AVDD SHP VSS rppd w=1u l=81.1u
-* HV NMOS capacitors to VSS; the outputs sit at 0.97 to 1.23 V, and a 10 fC hit takes one down by 0.2 V
+* HV NMOS capacitors to VSS; the outputs sit at 0.97 to 1.23 V, and a 10 fC hit takes one down
+* by up to 0.24 V
 xc_load2a VSS SHN VSS VSS sg13_hv_nmos w=17u l=10u ng=2 ad=3.23p as=5.78p pd=17.76u ps=35.36u
 xc_load2b VSS SHP VSS VSS sg13_hv_nmos w=17u l=10u ng=2 ad=3.23p as=5.78p pd=17.76u ps=35.36u
 * tail, 40 uA PTAT

@@ -67,7 +67,8 @@ search trimmed, by 0.09 fC rms at tt and 0.28 fC rms at slow (hand runs of the c
 12 mismatch samples). The bypass capacitor on the direct input is now 10 pF, a copy of the low-pass
 capacitor, so the release decays alike on both bases. The settle switches, the Rf switch and the
 load-gate bypass now follow their own pin SETTLE_N, which is released before RST_N, so the search
-trims the channel in the state it is used in.
+trims the channel in the state it is used in. The direct input's series resistor and its bypass have
+since gone (see Capacitor area).
 
 Offset bench sweeps
 -------------------
@@ -163,6 +164,161 @@ beyond the end of the Nx=10 collector strip, a gate via whose Metal2 shorted SET
 drain finger of the shaper's mirror reference, and side lines that stopped short of the npn rows.
 A via stack with a single cut leaves the middle metals below their minimum area (M3.d), so stacks
 are 2 x 2, and every placement is snapped to the 5 nm grid.
+
+Capacitor area
+--------------
+A column of 128 channels must keep to the MIM area that the layout rules recommend for a chip
+(SG13G2 layout rules, MIM section, rule MIM.gR: 174,800 um2), which leaves a channel 1,300 um2 of
+cap_cmim. The shaper held 14,908 um2 and the servo 3,997 um2. Only the pole-zero capacitors Cc are
+still cmim, because Rpz Cc must track Rf Cf as a ratio of the same units. Every other capacitor in
+the two cells is an HV NMOS with source, drain and bulk on VSS and its gate on the node, at nodes
+that keep it in strong inversion at every corner and over a 10 fC hit. The shaper now holds
+666.7 um2 of cmim and the servo none, so with bias_ref (66.6 um2) and the discriminator (29.5 um2)
+these four cells hold 762.8 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Cell
+     - Device
+     - Value (tt)
+     - Area (um2)
+     - Why
+   * - Cc, xc_pz1a to xc_pz5a and xc_pz1b to xc_pz5b
+     - shaper
+     - cap_cmim, five 8.165 um units a side
+     - 0.5 pF a side
+     - 333.3 cmim a side
+     - Rpz Cc = Rf Cf as a ratio of Cf's units, so the zero tracks the csa's pole
+   * - stage 2 loads, xc_load2a and xc_load2b
+     - shaper
+     - HV NMOS 17/10 um, 2 fingers, to VSS
+     - 0.71 pF each
+     - 170 gate each
+     - with the node's 0.3 pF, the output RC near 22 ns, which centres Tp at 24 ns
+   * - low-passed copy, xc_lowpass
+     - shaper
+     - HV NMOS 160/16 um, 4 fingers, to VSS
+     - 10.2 pF
+     - 2,560 gate
+     - 1.3 us with 130 kohm, far below the shaper's band
+   * - sense low-pass, xc_sense_p and xc_sense_n
+     - servo
+     - HV NMOS 32/16 um, 2 fingers, to VSS
+     - 2.1 pF each
+     - 512 gate each
+     - 40 kHz with 1 Mohm and the pair's gates
+   * - reference filter, xc_ref
+     - servo
+     - HV NMOS 32/16 um, 2 fingers, to VSS
+     - 2.1 pF
+     - 512 gate
+     - 240 kHz on the reference divider
+   * - integrator, xc_int_1 to xc_int_3
+     - servo
+     - HV NMOS 32/30 um, 2 fingers, to VSS, three
+     - 3.9 pF each
+     - 960 gate each
+     - unchanged; sets the servo's time constant
+
+Cc could use fewer units with a proportionally longer Rpz, which keeps the zero, but the CR's time
+constant Cc (Rpz || (RL + Rb)) then falls, by estimate from 20.4 ns with five units to 16.9 ns with
+four. Keeping it needs RL + Rb five quarters larger with RL || Rb unchanged, for the same gain and
+noise: RL 17.3 kohm and Rb 45.2 kohm. By the same estimate, stage 1's collectors would then sit 0.1 V
+higher, so the falling output of a 10 fC hit at slow would take stage 2's collector 0.43 V below its
+base (0.32 V today), and the servo's correction current would meet 66 % more resistance, which raises
+the loop's crossover and puts its time constant below the 50 us row unless the servo changes too.
+We kept five units; this was not simulated.
+
+The HV NMOS capacitors' values come from ``make moscaps`` (the moscap_nmos bench, which holds a copy
+of each device at its node's level in the channel and reads C from the AC gate current at 1 MHz;
+extracted core). The node levels are those of the pulse bench's operating point, and the range is the
+lowest and highest level the node reaches after a 10 fC hit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - tt
+     - slow
+     - cold
+     - fast
+   * - low-passed copy, node (V)
+     - 0.88
+     - 1.04
+     - 0.96
+     - 0.84
+   * - low-passed copy (pF), change over the hit
+     - 10.18, under 0.1 %
+     - 10.00, under 0.1 %
+     - 9.98, under 0.1 %
+     - 10.67, under 0.1 %
+   * - stage 2 load, node (V) and range over the hit
+     - 1.09, 0.88 to 1.30
+     - 0.97, 0.73 to 1.19
+     - 1.10, 0.90 to 1.29
+     - 1.23, 1.05 to 1.40
+   * - stage 2 load (pF), range over the hit
+     - 0.708, 0.682 to 0.721
+     - 0.661, 0.601 to 0.683
+     - 0.685, 0.658 to 0.697
+     - 0.753, 0.741 to 0.760
+   * - servo sense (pF), node (V)
+     - 2.12 at 1.09
+     - 1.98 at 0.97
+     - 2.05 at 1.10
+     - 2.25 at 1.23
+   * - servo reference (pF), node (V)
+     - 2.08 at 0.98
+     - 1.96 at 0.93
+     - 1.98 at 0.93
+     - 2.21 at 1.02
+   * - servo integrator, each of three (pF), node (V)
+     - 3.87 at 0.94
+     - 3.57 at 0.84
+     - 3.67 at 0.89
+     - 4.13 at 1.02
+
+The gate oxide gives 3.9 to 4.2 fF/um2 over the corners, so the MOS capacitors spread by about 7 %
+where the cmim they replace spread by 20 %. Stage 2's loads are the only ones that move with the
+signal: the falling output of a 10 fC hit at slow loses 9 % of its load at the peak, which the
+timewalk row's 10 fC pulse includes (11.7 to 12.5 ns over the corners, against 12.1 to 12.6 ns
+before). Since the loads no longer follow the cmim corner, the peaking time spreads less, 20.9 to
+27.6 ns against 19.8 to 28.5 ns (pulse and timewalk benches, extracted core).
+
+The direct input of stage 1 had a 130 kohm series resistor, a copy of the low-pass resistor, so that
+both bases saw the same DC resistance, and 10 pF of cmim across it, so that the release of the settle
+switches decayed alike on both bases (see Settle switches released at DONE). That capacitor has no DC
+voltage across it, so no MOS capacitor can replace it. A smaller bypass with a longer resistor on both
+sides does not work either: the resistor's current noise into the base, referred to the csa input, is
+sqrt(4kT/R) Cf/C, which grows as the square root of R at a fixed RC, and the base current's drop grows
+with R. Since SETTLE_N is released 1 ms before RST_N and the offset servo holds the shaper's output,
+neither reason for the match is left, so the direct base now takes the csa output as it is, with no
+series resistor, no bypass and no settle switch. The copy's base sits Ib x 130 kohm below the direct
+base: 2.3 mV at tt, 6.0 mV at slow, 2.8 mV at cold and 0.5 mV at fast. The servo nulls it with the
+rest of the shaper's offset, and its integrator sits 34, 86, 32 and 8 mV below the reference, of
+about 0.5 V of range either way. With the offset rows' 16 mismatch samples the integrator sat 9 mV
+above to 206 mV below the reference at slow, and 22 mV above to 122 mV below it at cold (the pulse
+bench's operating point in a scratch deck, extracted core, on 00b39c0). The ENC at slow is 964 e
+against 969 e before (noise bench, extracted), and the release row's error stays below 0.1 uV
+(release bench, 4 samples at slow and cold, extracted).
+
+Moving stage 2's loads from AVDD to VSS changes how an AVDD step reaches the shaper output, though
+hardly differentially. A 10 mV step of AVDD with a 1 ns edge gives a differential pulse of 39.2 mV
+at tt against 38.6 mV before (pulse bench's deck with the charge removed and the step added, scratch
+deck, extracted core, on 00b39c0 and d1e3186). The common mode used to move by 7.5 mV within 2 ns
+through the cmim and then settle to the loads' 9.0 mV; it now follows through the load resistors with
+the output's RC, 0.5 mV after 2 ns, 2.1 mV after 10 ns and 4.0 mV after 30 ns, to the same 9.0 mV.
+
+MOS capacitors in LVS
+---------------------
+An HV NMOS with source, drain and bulk on VSS is kept by the extraction and compared by LVS like
+any transistor. With the copy's capacitor drawn at W = 160 um and the schematic at 150 um, LVS failed
+on the size; with one stage 2 load's gate put on the other output in the schematic, it failed on the
+count and the nets (signoff run signoff/core.toml --only lvs, on scratch edits of the shaper).
+The extracted shaper holds the copy's capacitor as four 40/16 um fingers on base_copy and each load
+as two 8.5/10 um fingers on its output.
 
 Threshold amplifier
 -------------------

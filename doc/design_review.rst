@@ -22,8 +22,8 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - Calibration decides on a front end that has not settled: the low-passed copy and the csa
        input are still moving when the first bits are counted, so every bit goes the same way.
      - blocks offset_calibrated and function
-     - Settle switches short Rf, bypass the load-gate filter and tie both shaper stage 1 inputs to
-       the csa output while the new pin SETTLE_N is low. SETTLE_N is released at least 1 ms before
+     - Settle switches short Rf, bypass the load-gate filter and tie the shaper's low-passed copy
+       to the csa output while the new pin SETTLE_N is low. SETTLE_N is released at least 1 ms before
        RST_N (10 us in the first cut), so the search runs on a settled front end in the state it is
        used in.
      - channel bench, every corner; startup bench
@@ -46,11 +46,15 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
        0.6 to 2.3 fC.
      - blocks offset_trimmed at slow
      - a matched 130 kohm series resistor on the direct input, bypassed by 10 pF (a copy of the
-       low-pass capacitor, so that both bases also settle alike)
+       low-pass capacitor, so that both bases also settle alike); since the offset servo holds the
+       shaper's output, the direct input has no series resistor, and the servo nulls the copy's
+       0.5 to 6 mV with the rest of the shaper's offset (design notes, Capacitor area)
      - offset bench, every corner, 16 samples
      - in the first cut the untrimmed offset reached 2.4 to 3.6 fC with mismatch, set by the kit's
        npn mismatch (rows S1 and T1 to T5 for the redesign); with the servo the worst of 64 samples
-       is 0.113 fC before trim and 0.057 fC after it, at slow (signoff run in .ci/run on a5a60fd)
+       is 0.113 fC before trim and 0.057 fC after it, at slow (signoff run in .ci/run on a5a60fd);
+       without the series resistor the worst of 4 samples at tt and slow is 0.056 fC before trim
+       and 0.051 fC after it (offset bench, extracted core, on 00b39c0)
    * - 4
      - Stage 1's tail has no headroom at fast.
      - gain margin at fast
@@ -190,7 +194,7 @@ signoff run" is the whole sign-off run of ``signoff/thump.toml`` on the schemati
      - A 400 um2 thresh_amp pair adds 1.2 pF to each shaper output, so Tp moves to 29 to 33 ns at tt.
      - blocks gain and peaking_time
      - pairs of 100 um2 a device (0.17 pF a side); stage 2's cmim reduced from 1.05 pF to 0.69 pF,
-       which also takes up the drawn wiring
+       which also takes up the drawn wiring (now a 0.71 pF HV NMOS capacitor)
      - pulse bench, every corner, extracted core; the model bench
      - gain 48.8 to 57.0 mV/fC and Tp 19.8 to 28.5 ns over the corners, 23.9 ns at tt (.ci/run
        on a5a60fd); the model, fed by the shaper loaded by the thresh_amp, is within 0.23 to 0.71 %
