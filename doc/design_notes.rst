@@ -518,3 +518,92 @@ A per-code scan added to the offset bench for the datasheet's plot tripled the b
 The bench now writes the trip points it already sweeps (codes 0, 8 and 15, and the search's code
 with HALF high), and the model bench's DC scan of every code on the nominal circuit gives the
 curve between them.
+
+Offset bench time
+-----------------
+The offset bench took 123 of the 177 core-minutes of a whole sign-off run (86e88c3), about 5 minutes
+a sample at cold. An instrumented run of one cold sample showed where: the 500 ns gain transient at
+0.1 ns steps took 55 s, the four trips about 45 s each (a coarse sweep of 201 points and a fine one
+of 81), the 3.6 us ramp for the 1 fC check 82 s. Two facts of this circuit set what a cheaper bench
+can do. Every DC analysis starts from its own operating point, which takes about 1,200 Newton
+iterations (dynamic gmin stepping every time), and sweep points within a few mV of the
+discriminator's edge take a hundred iterations or more each, with a fall-back to gmin stepping two or
+three times a sweep, while points far from it take about ten. A coarse sweep followed by a fine one
+therefore pays for the edge twice and for two starts.
+
+The bench now makes one sweep a trip in 0.1 mV steps over a window around where the trip is expected:
++-12 mV around zero threshold for the reset code, around 8 nominal steps above it for code 0, and
++-2 to 2.5 mV for code 15 and the final code, which the measured steps place to a fraction of a mV. A
+window that misses the edge falls back to the old +-400 mV coarse sweep. The MSB's decision is read from
+the untrimmed trip (HIT is high at zero threshold exactly when that trip lies above it), the gain and
+the output resistance come from one 300 ns transient with 2 ns steps and PWL corners on the CAL edge,
+and the 1 fC ramp crosses +-15 nA around the expected current at the old slope, 0.7 us in all. On the
+same samples the figures agree with the old bench within 0.0017 fC and the search ends on the same
+code (signoff sim at tt, cold, slow and fast, 3 to 4 samples each, d1e3186 against 5cdecb3, both
+extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Untrimmed (fC), old / new
+     - Residual (fC), old / new
+     - At 1 fC (fC), old / new
+     - Step (fC), old / new
+   * - cold 1
+     - -0.1032 / -0.1026
+     - -0.0479 / -0.0462
+     - 0.0494 / 0.0492
+     - 0.1125 / 0.1118
+   * - cold 3
+     - -0.0232 / -0.0230
+     - +0.0342 / +0.0338
+     - 0.0297 / 0.0293
+     - 0.1156 / 0.1149
+   * - slow 1
+     - -0.1127 / -0.1120
+     - +0.0474 / +0.0479
+     - 0.0440 / 0.0435
+     - 0.1084 / 0.1077
+   * - fast 3
+     - -0.0237 / -0.0236
+     - +0.0256 / +0.0240
+     - 0.0269 / 0.0268
+     - 0.0987 / 0.0980
+   * - tt 2
+     - +0.0045 / +0.0044
+     - -0.0420 / -0.0413
+     - 0.0414 / 0.0412
+     - 0.0948 / 0.0942
+
+The gain reads 0.6 % higher than before (2 ns steps and the final trim code in place of code 8 during
+the pulse), which moves each figure by 0.6 % of itself. One cold sample took 60,189 Newton iterations
+before and 25,398 after, 2.4 times fewer, and 328 s against 99 s of CPU (each run beside other
+simulations on the machine), so the cut is about threefold, short of the fourfold aimed at. Three attempts
+to go further are recorded here. KLU took about two thirds of the time per iteration, a fourfold cut in
+all, but failed to find the operating point of one sample in eight with its default pivoting and of
+four in twelve with pivrel=0.1, and ngspice voids a run on such an error. The options itl2 (10 to 300),
+gmin, rshunt, noopiter and the direction of the sweep changed the iterations near the edge by up to
+25 % either way from one setting to the next, with no setting better on every sweep. Coarse then fine
+sweeps with narrower brackets cost more than one fine sweep, for the reason above.
+
+Start-up at the crossings
+-------------------------
+At split_high (ff, bcs, 1.575 V, 70 C) the start-up bench stopped with 'timestep too small' in a
+stage 1 npn at 1.26 us, as the csa output shot up to about 1.5 V while its input transistor turned
+on (make crossings on 86e88c3). The earlier mend, 1 ns steps, had only moved the stop. With 0.2 ns
+steps the bench finishes, but 20 us at 0.2 ns would cost five times the old run. The bench now runs
+4 us at 0.2 ns and takes the final values from an operating point with the supplies up and the settle
+switches held, found after the transient; the shaper output must also be within half a trim step of
+it at the end of the run, or the figure is the window's 3 us. At cold it gives 1.668 us against
+1.67 us before, and 0.707 us at the fast, hot, low-supply crossing as before; split_high now gives
+0.660 us (signoff sim, extracted core, 5cdecb3). The csa output's own settling is judged against its
+value at the end of the run, because the strip's coupling capacitor still draws current through the
+Rf switch for 300 us after power-up.
+
+Datasheet after make layout
+---------------------------
+make layout leaves a sign-off run of the core limited to DRC and LVS, and make datasheet took its
+report as a finished run: on a clean clone it ran noise-bias, power-blocks and the model runs for
+22 minutes and then stopped on the missing table of values. The datasheet target now runs a sign-off
+again where the last one is partial or lacks its table, and checks both runs before the sweeps start.
