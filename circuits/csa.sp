@@ -20,13 +20,19 @@ xm_load OUT gate AVDD AVDD sg13_hv_pmos w=400u l=1u ng=20 ad=60p as=66p pd=424u 
 xm_diode IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=50u l=1u ng=5 ad=7.5p as=9p pd=54u ps=64u
 
 * load gate filter
-* 1 Mohm with 4 pF to AVDD puts the corner near 40 kHz, so the mirror's noise stays out of the band
-xr_filter1 IBIAS filter_mid VSS rhigh w=1u l=349u
-xr_filter2 filter_mid gate VSS rhigh w=1u l=349u
-xc_filter1 AVDD gate cap_cmim w=26u l=26u
-xc_filter2 AVDD gate cap_cmim w=26u l=26u
-xc_filter3 AVDD gate cap_cmim w=26u l=26u
-xc_filter4 AVDD gate cap_cmim w=26u l=26u
+* 2 Mohm with 6.6 pF to AVDD puts the corner near 12 kHz, so the mirror's noise stays out of the band.
+* The gate must follow an AVDD step, or the load's current steps and the csa shapes it as charge. So the
+* capacitor is an HV PMOS in inversion (0.9 V across it) in the AVDD n-well, and the resistor sits in
+* that well too, so that its body capacitance also returns to AVDD; only the load's own Cgd is left to
+* hold the gate back. Narrow rhigh: twice the resistance on the same body capacitance.
+xr_filter1 IBIAS filter_mid AVDD rhigh w=0.5u l=349u
+xr_filter2 filter_mid gate AVDD rhigh w=0.5u l=349u
+* 1500 um2 of gate, short fingers for a low series resistance (its noise reaches the gate)
+xc_filter1 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
+xc_filter2 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
+xc_filter3 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
+xc_filter4 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
+xc_filter5 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
 
 * filter bypass while SETTLE_N is low
 * NMOS, because the gate node sits only about 0.6 V above VSS; driven from AVDD by the local inverter
@@ -53,6 +59,13 @@ xr_f2 rf_mid IN VSS rhigh w=1u l=74.1u
 * Rf short while SETTLE_N is low
 * own n-well tied to OUT, so body effect does not eat the 0.8 V of gate drive
 xm_settle OUT SETTLE_N IN OUT sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+
+* supply compensation, 35 fF from AVDD to IN
+* The load's Cgd and its output conductance still turn an AVDD step into a current step at OUT, which
+* the csa shapes like a charge of the same sign (AVDD falling looks like a hit). This capacitor puts
+* the opposite charge on IN. Sized for 13 pF at the input, between slow (hot, the load near the edge
+* of saturation) and the other corners; top plate on IN.
+xc_supply IN AVDD cap_cmim w=4.8u l=4.8u
 
 * calibration capacitor, one unit of the Cf array
 * top plate on CAL, so the bottom plate's stray to the substrate sits on IN, not on the calibration input

@@ -28,9 +28,12 @@ CSA = {
     "cf_unit": 8.165,                      # Cf = 5 units, Ccal = 1 unit
     "cf_pitch": 12,                        # room for the via between Ccal and the Cf unit below it
     "rf": 74.1,                            # rhigh, 1 um wide, 2 segments
-    "filter_r": 2 * 349,                   # rhigh, 1 um wide, drawn in filter_segments
+    "filter_r": 2 * 349,                   # rhigh, 0.5 um wide, drawn in filter_segments
+    "filter_w": 0.5,
     "filter_segments": 20,
-    "filter_c": 26,                        # 4 units
+    "filter_c": ("pmosHV", 300, 1, 30),    # one row of the MOS capacitor
+    "filter_c_rows": 5,
+    "supply_c": 4.8,                       # cmim, AVDD to IN
 }
 
 SHAPER = {
@@ -307,17 +310,46 @@ def csa():
     tap(d, "ptap1", 56, top - 2.7, 3, 1)
     d.wire("Metal1", 0.5, (59.5, top - 2.2), (57.5, top - 2.2), (57.5, top - 1.1))
 
-    # filter resistor and capacitors
+    # filter resistor and MOS capacitor in one n-well on AVDD, so that their bodies return to AVDD
     segments = CSA["filter_segments"]
-    filter_r = resistors(d, "rhigh", 1, CSA["filter_r"] / segments, segments, 66, ny + 3, 2.5)
+    filter_r = resistors(d, "rhigh", CSA["filter_w"], CSA["filter_r"] / segments, segments, 66, ny + 3, 2.5)
     in_series(d, filter_r)
-    filter_c = CSA["filter_c"]
-    capacitors(d, filter_c, filter_c + 3.5, 68, -12, ["CC", "CC"], {"C": "AVDD"}, {"C": "gate"})
-    gate_plate = (filter_r[-1][0][0], 44)
-    d.via("Metal3", "Metal5", *gate_plate)
-    avdd_plate = (64.5, 0)
-    d.wire("TopMetal1", 3, avdd_plate, (68 + filter_c / 2, 0))
-    d.via("Metal2", "TopMetal1", *avdd_plate)
+    gate_x = filter_r[-1][0][0]
+    kind, width, length, fingers = CSA["filter_c"]
+    cap = pcell(kind, w=float(width), l=float(length), ng=fingers)
+    height, row_pitch = width / fingers, width / fingers + 3.4
+    stripes = [(box[0][0] + box[1][0]) / 2 for box in boxes(cap, "Metal1")]
+    gates = boxes(cap, "GatPoly")
+    left, right = 68 + gates[0][0][0], 68 + gates[-1][1][0]
+    avdd_x = 65.5
+    for row in range(CSA["filter_c_rows"]):
+        y = -12 + row * row_pitch
+        d.put(cap, 68, y)
+        strap = y + height + 0.43
+        d.box("GatPoly", left, strap - 0.25, right, strap + 0.25)
+        for x in range(int(left) + 1, int(right), 4):
+            d.via("GatPoly", "Metal1", x + 0.5, strap, 1, 2)
+        d.wire("Metal1", 0.26, (left + 0.3, strap), (right - 0.3, strap))
+        d.via("Metal1", "Metal2", right - 0.3, strap, 1, 2)
+        d.wire("Metal2", 0.5, (right - 0.3, strap), (gate_x, strap))
+        d.via("Metal2", "Metal3", gate_x, strap)
+        # well tie along the row, which also takes its sources and drains
+        tie = tap(d, "ntap1", 67.6, y - 2, right - 67.2, 1)
+        for x in stripes:
+            d.wire("Metal1", 0.16, (68 + x, y), (68 + x, tie[1]))
+        d.wire("Metal1", 0.5, (avdd_x, tie[1]), tie)
+    d.wire("Metal1", 0.5, (avdd_x, -14.5), (avdd_x, -12 + (CSA["filter_c_rows"] - 1) * row_pitch - 1.5))
+    d.box("NWell", avdd_x - 1.2, -15.2, gate_x + 1.6, ny + 3 + CSA["filter_r"] / segments + 1.6)
+
+    # supply compensation beside the Cf array: top plate on IN, bottom plate on AVDD
+    supply_c = CSA["supply_c"]
+    supply_x, supply_y = 4 * pitch + 2.5, 3 * pitch + u + 1.6
+    d.put(pcell("cmim", w=float(supply_c), l=float(supply_c)), supply_x, supply_y)
+    supply_in = (58.3, in_wire)
+    d.via("Metal2", "TopMetal1", *supply_in)
+    d.wire("TopMetal1", 1.64, (supply_x + supply_c / 2, supply_y + supply_c / 2), (supply_in[0], supply_y + supply_c / 2),
+           supply_in)
+    supply_avdd = (supply_x + 0.3, supply_y + 0.3)
 
     # wiring between the groups: Metal2 across, Metal3 up and down
     ibias, gate, settle_n, settle_net, vss_wire = top + 5, top + 1.9, top + 3, top + 0.3, top + 25
@@ -326,14 +358,14 @@ def csa():
     d.via("Metal1", "Metal3", *filter_r[0][0])
     d.wire("Metal3", 0.5, (filter_r[0][0][0], ibias), filter_r[0][0])
     d.via("Metal1", "Metal2", bypass.stripes[0], gate)
-    d.wire("Metal2", 0.5, (bypass.stripes[0], gate), (gate_plate[0], gate))
+    d.wire("Metal2", 0.5, (bypass.stripes[0], gate), (gate_x, gate))
     d.wire("Metal1", 0.5, load.gate, (load.gate[0], top + 22.5))
     d.via("Metal1", "Metal2", load.gate[0], top + 22.5)
-    d.wire("Metal2", 0.5, (load.gate[0], top + 22.5), (gate_plate[0], top + 22.5))
+    d.wire("Metal2", 0.5, (load.gate[0], top + 22.5), (gate_x, top + 22.5))
     for y in (gate, top + 22.5):
-        d.via("Metal2", "Metal3", gate_plate[0], y)
+        d.via("Metal2", "Metal3", gate_x, y)
     d.via("Metal1", "Metal3", *filter_r[-1][0])
-    d.wire("Metal3", 0.5, (gate_plate[0], top + 22.5), gate_plate)
+    d.wire("Metal3", 0.5, (gate_x, top + 22.5), (gate_x, -12 + height + 0.43))
     for one in (inverter_p, inverter_n):
         d.wire("Metal1", 0.5, one.gate, (one.gate[0], settle_n))
         d.via("Metal1", "Metal2", one.gate[0], settle_n)
@@ -351,7 +383,10 @@ def csa():
     d.via("Metal1", "Metal3", avdd, top - 1.1)
     d.wire("Metal3", 0.5, (avdd, top - 1.1), (avdd, 0))
     d.via("Metal2", "Metal3", avdd, 0)
-    d.wire("Metal2", 0.5, (avdd, 0), avdd_plate)
+    d.wire("Metal2", 0.5, (avdd, 0), (avdd_x, 0))
+    d.via("Metal1", "Metal2", avdd_x, 0)
+    d.wire("Metal3", 0.5, (avdd, supply_avdd[1]), supply_avdd)
+    d.via("Metal3", "Metal5", *supply_avdd)
     d.wire("Metal2", 2, (vss[0], 56), (vss[0], vss_wire), (59.5, vss_wire))
     d.via("Metal2", "Metal3", 59.5, vss_wire)
     d.via("Metal1", "Metal3", 59.5, top - 2.2)
