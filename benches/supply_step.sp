@@ -9,9 +9,10 @@ THUMP supply step: AVDD and DVDD stepped with no charge, against the pulse gain
 .csparam avdd_step={step_mv * 1m}
 .csparam dvdd_step={step_mv * 5m}
 
-* Every edge is 1 ns with a PWL corner every 0.1 ns, which forces fine steps there alone; the runs
-* then take 1 ns steps for the pulse and 25 ns steps for the slow tail (the load-gate filter's 4 us
-* and the servo's 60 us). A 1 ns step reads the peak within 0.1 % of a 0.1 ns one.
+* Every edge is 1 ns with a PWL corner every 0.1 ns, which forces fine steps there alone. Each step is
+* run twice from the operating point: to 1 us with 1 ns steps for the pulse (within 0.1 % of 0.1 ns
+* steps), and to 20 us with 50 ns steps for the slow part, which peaks near 5 us (the servo's
+* reference follows AVDD at once, its integrator does not).
 .control
 save v(shp) v(shn) i(v_cal) v(avdd) v(dvdd)
 op
@@ -59,10 +60,10 @@ meas tran avdd_fast_low min vd from=199n to=1u
 set avdd_baseline = $&avdd_baseline
 set avdd_fast_high = $&avdd_fast_high
 set avdd_fast_low = $&avdd_fast_low
-tran 0.1n 40u 0 25n
+tran 0.1n 20u 0 50n
 let vd = v(shp) - v(shn)
-meas tran avdd_slow_high max vd from=1u to=40u
-meas tran avdd_slow_low min vd from=1u to=40u
+meas tran avdd_slow_high max vd from=1u to=20u
+meas tran avdd_slow_low min vd from=1u to=20u
 let high = $avdd_fast_high + (avdd_slow_high - $avdd_fast_high) * (avdd_slow_high gt $avdd_fast_high)
 let low = $avdd_fast_low + (avdd_slow_low - $avdd_fast_low) * (avdd_slow_low lt $avdd_fast_low)
 let supply_step_mv = (high - $avdd_baseline) * 1000
@@ -79,9 +80,9 @@ meas tran dvdd_baseline find vd at=199n
 meas tran dvdd_fast_high max vd from=199n to=1u
 set dvdd_baseline = $&dvdd_baseline
 set dvdd_fast_high = $&dvdd_fast_high
-tran 0.1n 40u 0 25n
+tran 0.1n 20u 0 50n
 let vd = v(shp) - v(shn)
-meas tran dvdd_slow_high max vd from=1u to=40u
+meas tran dvdd_slow_high max vd from=1u to=20u
 let high = $dvdd_fast_high + (dvdd_slow_high - $dvdd_fast_high) * (dvdd_slow_high gt $dvdd_fast_high)
 let dvdd_step_mv = (high - $dvdd_baseline) * 1000
 let dvdd_step_fc = dvdd_step_mv / $gain_mv_fc

@@ -20,14 +20,14 @@ xm_load OUT gate AVDD AVDD sg13_hv_pmos w=400u l=1u ng=20 ad=60p as=66p pd=424u 
 xm_diode IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=50u l=1u ng=5 ad=7.5p as=9p pd=54u ps=64u
 
 * load gate filter
-* 2 Mohm with 6.6 pF to AVDD puts the corner near 12 kHz, so the mirror's noise stays out of the band.
-* The gate must follow an AVDD step, or the load's current steps and the csa shapes it as charge. So the
-* capacitor is an HV PMOS in inversion (0.9 V across it) in the AVDD n-well, and the resistor sits in
-* that well too, so that its body capacitance also returns to AVDD; only the load's own Cgd is left to
-* hold the gate back. Narrow rhigh: twice the resistance on the same body capacitance.
+* 2 Mohm with 6.4 pF to AVDD puts the corner near 10 kHz, so the mirror's noise stays out of the band.
+* The gate must follow an AVDD step, or the load current steps and the csa shapes that like a charge.
+* So the capacitor is an HV PMOS in inversion to AVDD, and the resistor lies in the same AVDD n-well,
+* so that its body capacitance returns to AVDD too.
+* narrow rhigh, for twice the resistance on the same body capacitance
 xr_filter1 IBIAS filter_mid AVDD rhigh w=0.5u l=349u
 xr_filter2 filter_mid gate AVDD rhigh w=0.5u l=349u
-* 1500 um2 of gate, short fingers for a low series resistance (its noise reaches the gate)
+* 1500 um2 of gate in 1 um fingers, whose low series resistance keeps their noise off the gate
 xc_filter1 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
 xc_filter2 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
 xc_filter3 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
@@ -60,11 +60,11 @@ xr_f2 rf_mid IN VSS rhigh w=1u l=74.1u
 * own n-well tied to OUT, so body effect does not eat the 0.8 V of gate drive
 xm_settle OUT SETTLE_N IN OUT sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
-* supply compensation, 35 fF from AVDD to IN
+* supply compensation, 35 fF
 * The load's Cgd and its output conductance still turn an AVDD step into a current step at OUT, which
-* the csa shapes like a charge of the same sign (AVDD falling looks like a hit). This capacitor puts
-* the opposite charge on IN. Sized for 13 pF at the input, between slow (hot, the load near the edge
-* of saturation) and the other corners; top plate on IN.
+* the csa shapes like a charge that fires for a falling step. This puts the opposite charge on IN. It is
+* sized for the 13 pF strip, between slow (hot, the load near the edge of saturation) and the other
+* corners. Top plate on IN.
 xc_supply IN AVDD cap_cmim w=4.8u l=4.8u
 
 * calibration capacitor, one unit of the Cf array

@@ -151,7 +151,7 @@ calibration done in 4.14 us.
 Hold SETTLE_N and RST_N low while the supplies come up, and keep SETTLE_N low for at least 2 us
 after both supplies are within their range. Then release SETTLE_N, and release RST_N at least 1 ms
 later. In that millisecond the csa output steps by Ib Rf and the low-passed copy of it follows
-(1.3 us), the load-gate filter resettles (4 us), the offset servo removes the channel's offset with
+(1.3 us), the load-gate filter resettles (16 us), the offset servo removes the channel's offset with
 its time constant of 60 to 70 us, and the strip's coupling capacitor relaxes through its bias
 resistor (3 x 300 us after power-up). After reset the logic waits 16 clocks, then decides one trim
 bit every 37 clocks from the MSB with the input quiet and the threshold at zero (a bit stays set
@@ -173,6 +173,7 @@ On a fresh machine with the tools below and `PDK_ROOT` pointing at the kits:
     make model-runs         # noisy calibrations, strip relaxation, hit rate and large-hit tail
     make logic    # the logic's bench and reset test; make flow places and routes it
     make power-blocks       # each block's DC supply current and power at the four corners
+    make filter-cap         # the csa's load-gate MOS capacitor and its node's swing, four corners
     make datasheet          # doc/datasheet.md and its plots from the last sign-off runs and sweeps
 
 `make tables` writes the gm/ID and gm/Ic tables (CSV under build/tables, plots in doc/),
