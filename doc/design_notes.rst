@@ -13,7 +13,8 @@ its gate-drain capacitance feeds the output back into its own gate, which the 1 
 at high impedance, so at signal frequencies the load behaves like about 15 kohm. A bigger filter
 capacitor helps little (94 % with 40 pF), and a cascode does not fit the 0.43 V left at slow. We
 keep the 4 pF filter and take the lost 10 % back in the shaper's gain. The gain spread over corners
-stays inside 40 to 65 mV/fC (pulse bench, all four corners).
+stays inside 40 to 65 mV/fC (pulse bench, all four corners). The filter is now 6.4 pF of MOS
+capacitor behind 2 Mohm (see the supply step below), which raised the gain by 0.3 to 0.9 %.
 
 Shaper gain and the pole-zero network
 -------------------------------------
@@ -362,3 +363,123 @@ A per-code scan added to the offset bench for the datasheet's plot tripled the b
 The bench now writes the trip points it already sweeps (codes 0, 8 and 15, and the search's code
 with HALF high), and the model bench's DC scan of every code on the nominal circuit gives the
 curve between them.
+
+Supply step at the csa
+----------------------
+A 10 mV step of AVDD with a 1 ns edge and no charge gave a shaped pulse of 0.70, 1.00, 0.69 and
+0.68 fC at tt, slow, cold and fast, of the sign that fires for a falling step (supply_step bench,
+extracted core of d1e3186). The drain junction of the load is not the main path. Its charge shows as
+a 1 mV spike at the csa output during the edge, which the shaper hardly sees. What the shaper sees
+is a step of about 1 mV at the csa output that decays with Rf Cf, exactly like a signal. The load's
+gate followed only 97.3 % of the step, because the load's own Cgd (69 fF), 14 fF of wiring to OUT
+and 42 fF of cmim plates and wiring to VSS, plus the filter resistor's body, hold it back against the
+4 pF. So the load current stepped by about 0.6 uA, and the csa turns a current step at its output
+into a charge of that current times the input capacitance over the input transistor's gm. With the
+gate tied to AVDD by an ideal 1 uF in a scratch run, 0.12 fC was left at tt but 0.36 fC at slow.
+At 70 C the load has only 0.38 V across it and sits near the edge of saturation, and its output
+conductance is 39 uS against 8 uS at tt, so the step reaches OUT through the load's drain
+resistance as well.
+
+We fixed it in three steps. The filter capacitor is an HV PMOS in the AVDD n-well, and the filter
+resistor lies in the same well, so that their bodies and plates no longer load the gate towards
+VSS. The resistor is 0.5 um wide, which doubles it to 2 Mohm on the same body capacitance and lowers
+the filter's noise. And a 35 fF cmim from AVDD to IN puts the opposite charge on the input, which
+cancels what the load's Cgd and output conductance leave, as a charge of the same shape. It is sized
+between slow, where some is left for a falling step, and the other corners, where it over-cancels
+a little for a rising step. A larger MOS capacitor would leave less to cancel, but the csa's
+start-up waits for the bias current to charge it: 12 pF gave 1.78 us at cold against the 1.67 us of
+d1e3186, 8.8 pF 1.67 us and 6.6 pF 1.57 us (startup bench at cold, scratch runs on the extracted
+netlist). The compensation holds for the 13 pF strip, because the load's share scales with the
+input capacitance and the capacitor's does not. With a bare input (1 pF) a rising step gives 0.33 fC
+at tt and 0.30 fC at fast (supply_step with cdet = 1 pF on 22112ce), still below 0.38 fC.
+
+The rising step also has a slow part of about 7.5 mV, peaking about 5 us after the step at every
+corner, which the load does not cause. The servo's reference divider follows AVDD at once, while its
+integrator holds, so its correction steps, and the loop takes it back with its 60 us. With the
+reference held by an ideal 1 uF in a scratch run at tt, 0.4 mV of it was left. That is now the
+largest part of the rising response. A 50 mV step of DVDD gives 3.9 mV at tt for a falling step
+and 1.9 mV for a rising one.
+
+.. list-table:: supply_step bench, 10 mV of AVDD, fC of the firing sign, extracted core
+   :header-rows: 1
+
+   * - Step
+     - Design
+     - tt
+     - slow
+     - cold
+     - fast
+   * - falling
+     - d1e3186
+     - 0.705
+     - 1.000
+     - 0.686
+     - 0.682
+   * - falling
+     - 22112ce
+     - 0.073
+     - 0.203
+     - 0.073
+     - 0.068
+   * - rising
+     - d1e3186
+     - 0.143
+     - 0.161
+     - 0.158
+     - 0.139
+   * - rising
+     - 22112ce
+     - 0.135
+     - 0.148
+     - 0.149
+     - 0.134
+
+Noise of the MOS filter capacitor
+---------------------------------
+The first MOS filter capacitor, one HV PMOS of 10 um gate length, raised the ENC at slow from 969 e
+to 986 e (noise bench at slow, scratch run on the extracted netlist). Its own share was 198 e, from
+the induced gate noise of its channel and its gate resistance, which sit in series with the filter
+and so reach the load's gate directly. The channel's resistance grows with the square of the gate
+length at a given area, so the capacitor is now drawn in fingers 1 um long, and its share is 23 e,
+while the 2 Mohm filter resistor's share fell from 84 e to 52 e. The ENC at slow is now 967 e (noise
+bench at slow, extracted core of 7653242).
+The kit's model also gives each instance a fixed gate resistance of about 15 ohm whatever its
+fingers, so a schematic with one instance of many fingers reads a little noisier than the
+extraction, which has one device a finger. The schematic has five instances, one a drawn row.
+
+Load-gate filter capacitor
+--------------------------
+The filter capacitor is five rows of 30 fingers, 10 um wide and 1 um long, 1500 um2 of gate with
+sources, drains and well on AVDD. The extraction has it as 150 devices of w = 10 um, l = 1 um, and
+the match compares it as one device of W = 1500 um, L = 1 um (a schematic of 1400 um failed it), so
+the kit's LVS keeps a MOS capacitor whose source, drain and bulk are tied. The filter resistor over
+the n-well is extracted with its body on AVDD. The gate sits 0.86 to 0.95 V below AVDD, which keeps
+the capacitor in inversion, and a 10 fC hit moves it by only 0.1 mV while the csa output moves by
+18 mV (``make filter-cap``, filter_cap bench on 22112ce, extracted core).
+
+.. list-table:: filter_cap bench, a copy of the capacitor held at the gate's level, at 1 MHz
+   :header-rows: 1
+
+   * - Corner
+     - AVDD to gate (V)
+     - Capacitance (pF)
+     - Gate swing in a 10 fC hit (mV)
+   * - tt
+     - 0.900
+     - 6.37
+     - 0.093
+   * - slow
+     - 0.931
+     - 6.12
+     - 0.107
+   * - cold
+     - 0.950
+     - 6.14
+     - 0.095
+   * - fast
+     - 0.863
+     - 6.65
+     - 0.089
+
+With the four cmim units gone, the csa holds Cf, Ccal and the 35 fF compensation in cmim, 423 um2,
+and it covers 13329 um2 (120 by 111 um) against 14174 um2 before.
