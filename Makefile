@@ -64,9 +64,11 @@ noise-bias: kit rtl $(CORE_GDS)
 power-blocks: kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) power_blocks --corner tt,slow,cold,fast -j 2 --out build/power_blocks
 
-# each HV NMOS capacitor's value at its node's level and over a 10 fC hit, four corners
+# each MOS capacitor's value at its node's level and over a 10 fC hit, four corners: the HV NMOS
+# capacitors of shaper and servo, and the csa's load-gate filter capacitor
 moscaps: kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) moscap_nmos --corner tt,slow,cold,fast -j 2 --out build/moscaps
+	signoff sim $(CONFIG) filter_cap --corner tt,slow,cold,fast -j 2 --out build/filter_cap
 
 # from the last sign-off runs and sweeps, each made first where there is none; a partial sign-off run
 # (make layout leaves one) is run again whole, and both are checked before the sweeps start
