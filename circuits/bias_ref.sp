@@ -69,10 +69,25 @@ xq5_2 ITRIM x4 VSS VSS npn13G2 Nx=1 $ unit
 xq5_3 ITRIM x4 VSS VSS npn13G2 Nx=1 $ unit
 xq5_4 ITRIM x4 VSS VSS npn13G2 Nx=1 $ unit
 
+* ZTC output for the thresh_amp, 2.5 times the ITRIM sum
+* L 1u, because the core's start-up charges this gate line: a copy of xmo5's fingers at L 2u would add
+* 40 % to the old PTAT output's gate area and 35 ns to start-up at cold. The short channel sets the
+* ratio, so the sum is 4.2 to 5.9 uA over the corners against 4.5 to 5.5 uA at L 2u.
+xmo3 ITHRESH g AVDD AVDD sg13_hv_pmos w=23u l=1u ng=4 ad=4.37p as=6.095p pd=24.52u ps=36.62u $ 2.5 P at W 23u; Vsd 0.65 V at cold
+xq6_1 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ 2.5 x xq5, ten units
+xq6_2 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
+xq6_3 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
+xq6_4 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
+xq6_5 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
+xq6_6 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
+xq6_7 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
+xq6_8 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
+xq6_9 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
+xq6_10 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
+
 * outputs; Vsd at 1.425 V and cold into a 0.84 V diode, against Vdsat 0.12 V
 xmo1 IDAC g AVDD AVDD sg13_hv_pmos w=32u l=2u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ 4 units, so the bias_dac gate line charges in time at cold; Vsd 0.59 V
 xmo2 ISHAPER g AVDD AVDD sg13_hv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u $ 5 units, Vsd 0.59 V
-xmo3 ITHRESH g AVDD AVDD sg13_hv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u $ 5 units, Vsd 0.59 V
 xmo4 IDISC g AVDD AVDD sg13_hv_pmos w=40u l=2u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u $ 5 units, Vsd 0.59 V
 xmo6 ISERVO g AVDD AVDD sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 1 unit, Vsd 0.7 V
 xmo5 ITRIM g AVDD AVDD sg13_hv_pmos w=22.18u l=2u ng=3 ad=5.323p as=5.323p pd=31.01u ps=31.01u $ P = Ia + 0.77 uA, sets the PTAT share of the ZTC sum; Vsd 0.57 V

@@ -4,8 +4,9 @@
 
 * reference
 * Every current source is built from one finger, W 1u L 20u, which carries I_u / 2.
-* The reference holds 20 of them, so I_u = 2 x 2 uA / 20 = 0.20 uA.
-xmr IREF IREF VSS VSS sg13_hv_nmos w=20u l=20u ng=20 ad=3.8p as=4.1p pd=27.6u ps=30.2u $ 20 fingers at 0.1 uA; Vgs 0.78 to 0.88 V
+* The reference holds 25 of them, so I_u = 2 x 2 uA / 25 = 0.16 uA, which scales the step with the
+* thresh_amp's gm.
+xmr IREF IREF VSS VSS sg13_hv_nmos w=25u l=20u ng=25 ad=4.9p as=4.9p pd=35.8u ps=35.8u $ 25 fingers at 0.08 uA
 
 * cells
 * A cell is a source (xc), two core switches (xsp to OUTP, xsn to OUTN) and two
