@@ -39,8 +39,9 @@ r_thp vthp_source vthp 10k
 r_thn vthn_source vthn 10k
 
 * The decision is read against the crossing at code 0 of the same common mode, where the channel
-* calibrates; that crossing holds the trim's half-step remainder. A sweep that finds no crossing sets the
-* error to 1 V. The drain-node currents are read from the thresh_amp's devices by name.
+* calibrates, so the trim's half-step remainder counts only as far as it grows with the code. A sweep
+* that finds no crossing sets the error to 1 V. The drain-node currents are read from the thresh_amp's
+* devices by name, which holds while the thresh_amp is simulated from its schematic.
 .control
 save v(outp) v(outn) v(xthresh_amp.threshold_b)
 save @n.xthresh_amp.xm_signal_a.nsg13_hv_nmos[ids] @n.xthresh_amp.xm_signal_b.nsg13_hv_nmos[ids]

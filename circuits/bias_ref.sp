@@ -73,7 +73,7 @@ xq5_4 ITRIM x4 VSS VSS npn13G2 Nx=1 $ unit
 * L 1u, because the core's start-up charges this gate line: a copy of xmo5's fingers at L 2u would add
 * 40 % to the old PTAT output's gate area and 35 ns to start-up at cold. The short channel sets the
 * ratio, so the sum is 4.2 to 5.9 uA over the corners against 4.5 to 5.5 uA at L 2u.
-xmo3 ITHRESH g AVDD AVDD sg13_hv_pmos w=23u l=1u ng=4 ad=4.37p as=6.095p pd=24.52u ps=36.62u $ 2.5 P at W 23u; Vsd 0.65 V at cold
+xmo3 ITHRESH g AVDD AVDD sg13_hv_pmos w=23u l=1u ng=4 ad=4.37p as=6.095p pd=24.52u ps=36.62u $ 2.5 P at W 23u; Vsd 0.72 V at cold
 xq6_1 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ 2.5 x xq5, ten units
 xq6_2 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit
 xq6_3 ITHRESH x4 VSS VSS npn13G2 Nx=1 $ unit

@@ -13,7 +13,7 @@ xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=120u l=8u ng=12 ad=22.8p as=25.8p pd=1
 * W/L 64 holds Vgs to 0.69 to 0.78 V with body effect, where a square device of that area needs more than 1 V.
 xm_signal_a drain_n SHP signal_a VSS sg13_hv_nmos w=80u l=1.25u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
 xm_signal_b drain_p SHN signal_b VSS sg13_hv_nmos w=80u l=1.25u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
-* 2 x 9.4 kohm between the sources carries no DC. At 255 mV a pair steers at most 76 % of a source's
+* 2 x 9.4 kohm between the sources carries no DC. At 255 mV a pair steers at most 75 % of a source's
 * current, so the decision holds to the threshold DAC's full scale.
 xr_signal_a signal_a signal_mid VSS rppd w=1u l=36u
 xr_signal_b signal_mid signal_b VSS rppd w=1u l=36u
@@ -44,7 +44,7 @@ xm_bleed_n drain_n bleed_gate AVDD AVDD sg13_hv_pmos w=6u l=12u ng=1 ad=2.04p as
 xm_output_bleed_p OUTP bleed_gate AVDD AVDD sg13_hv_pmos w=36u l=12u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 xm_output_bleed_n OUTN bleed_gate AVDD AVDD sg13_hv_pmos w=36u l=12u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 
-* cascodes, 19 uA, gates on AVDD
+* cascodes, 16 to 22 uA, gates on AVDD
 * wide, to lift the drain nodes (0.56 V at cold) for the pairs at a high common mode
 xm_cascode_p OUTP AVDD drain_p VSS sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 xm_cascode_n OUTN AVDD drain_n VSS sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u

@@ -10,10 +10,11 @@ xmr IREF IREF VSS VSS sg13_hv_nmos w=25u l=20u ng=25 ad=4.9p as=4.9p pd=35.8u ps
 
 * cells
 * A cell is a source (xc), two core switches (xsp to OUTP, xsn to OUTN) and two
-* HV cascodes with their gates on AVDD. The cascodes keep OUTP and OUTN (1.0 to
-* 1.25 V) off the core devices and hold the source node s at 0.6 V or more, so a
-* source of Vdsat 0.2 to 0.24 V keeps its current whichever side is on. The OUTN switch
-* gate comes from a local inverter on DVDD.
+* HV cascodes with their gates on AVDD. OUTP and OUTN rest at 0.93 to 1.06 V, below the level
+* the cascodes would hold their sources at, so at rest the cascodes are in triode and the core
+* switches hold the source node s at 0.6 V or more. A source of Vdsat 0.2 to 0.24 V then keeps its
+* current whichever side is on. When an output rises towards AVDD the cascodes keep it off the
+* core devices. The OUTN switch gate comes from a local inverter on DVDD.
 
 * half step
 xch sh IREF VSS VSS sg13_hv_nmos w=1u l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 finger, 20 um2; 1.3 % rms in 60 mismatch samples at tt; Vds 0.6 V or more
@@ -28,7 +29,7 @@ xinh nbh HALF VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u
 xc0 s0 IREF VSS VSS sg13_hv_nmos w=2u l=20u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ 2 fingers, 40 um2; 0.9 % rms in 60 mismatch samples at tt; Vds 0.61 V or more against Vdsat 0.21 to 0.24 V
 xsp0 kp0 TRIM0 s0 VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ W 1u a unit; on at 1.08 V and cold, s at 0.61 V against a source Vdsat of 0.21 V
 xsn0 kn0 nb0 s0 VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches xsp0
-xkp0 OUTP AVDD kp0 VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ W 2u a unit, weak inversion; Vds 0.37 to 0.46 V against Vdsat 0.1 V
+xkp0 OUTP AVDD kp0 VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ W 2u a unit; holds kp0 near 1 V when OUTP rises
 xkn0 OUTN AVDD kn0 VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xkp0
 xip0 nb0 TRIM0 DVDD DVDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static inverter; L 0.5u against leakage
 xin0 nb0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ inverter

@@ -362,3 +362,75 @@ A per-code scan added to the offset bench for the datasheet's plot tripled the b
 The bench now writes the trip points it already sweeps (codes 0, 8 and 15, and the search's code
 with HALF high), and the model bench's DC scan of every code on the nominal circuit gives the
 curve between them.
+
+Threshold amplifier at the DAC's full scale
+-------------------------------------------
+The column's threshold DAC reaches 255 mV, and the thresh_amp had been sized for about 55 mV. Its
+pairs steered 94 % of a source's current at 255 mV at cold, so the gain at code 255 fell to 0.96
+against 3.23 at code 0, and the crossing moved 3.36 mV from the threshold at cold and 1.11 mV at
+slow (thresh_amp_decision bench on the circuits of d1e3186, common mode 0.97 to 1.23 V). Most of
+that error is the trim's half-step remainder, a quarter of a step (1.3 mV) that the outputs carry
+as a current, so it is divided by the gain at the threshold in use. Its 9.5 uA drain bleed was also
+far above the 0.5 uA a drain node keeps at code 255 with the signal pair steered away (bleed margin
+-9.0 uA at cold, -7.2 uA at slow), so a large negative signal cut the cascode off.
+
+The pairs now have 2 x 9.4 kohm between their sources and steer at most 75 % at 255 mV. The gain is
+2.1 to 2.5 at code 0 over the corners and common modes and keeps 70 to 84 % of that at code 255. The
+drain bleed is one 1.25 uA finger. The bench on 9d3d558 gives a decision error of 0.43 mV at cold
+and 0.63 mV at slow (0.33 mV at tt, 0.25 mV at fast), and the smallest drain-node current is 3.2 to
+4.1 uA against a bleed of 1.05 to 1.48 uA over the four corners.
+
+Load drop under the smaller bleed
+---------------------------------
+With the drain bleed below the smallest drain-node current, the load carries a whole source current
+plus the threshold pair's steered share at DC. At the gain of 2.3 the outputs then sat at 0.65 V at
+cold, too low for the discriminator's npn inputs, whose tail current fell to 35 nA (scratch DC deck
+of the thresh_amp with its trim_dac and discriminator). Six bleed fingers on each output now take
+most of that current. A bleed there cannot cut a cascode off. If a node's current falls below it,
+which only a negative signal at a high code does, the output rises to AVDD and the drain node stays
+where it is. The outputs sit at 0.93 V at cold, 0.96 V at slow, 1.01 V at tt and 1.06 V at fast,
+and the discriminator's tail keeps 0.17 V at cold. The output bleeds and the wider cascodes load
+the outputs, and the timewalk grew by 0.5 to 0.8 ns, to 12.6 to 13.4 ns (timewalk bench on
+9d3d558, four corners).
+
+ZTC bias of the pairs
+---------------------
+On a PTAT current the pairs' linear range follows absolute temperature, while the DAC's step does
+not. The old pairs steered 94 % at cold and 78 % at slow at 255 mV (scratch DC deck), so pairs sized
+for cold were far from their range at slow, where the lower supply also leaves the least room for
+the load's drop. The thresh_amp now takes a ZTC current, 2.5 times the ITRIM sum, and the steering
+at 255 mV is 73 to 75 % at every corner (scratch DC deck on 9d3d558's circuits, 0.97 V common mode).
+A copy of xmo5's fingers at that ratio added 40 % to the gate area of the reference's gate line and
+slowed start-up at cold from 1.67 to 1.71 us (startup bench, cold, on a scratch state). The copy now
+runs at L 1u, and start-up at cold takes 1.62 us. A 2 uA copy instead, with a 1:5 mirror in the
+thresh_amp, started in 1.63 us at cold, but then its gate line, about 45 pF, charged in 6 us at cold
+and the start-up at fast, 70 C and 1.425 V stopped with 'timestep too small' in a shaper npn (row
+startup_fast_hot, scratch state). At 5 uA that run ends at 0.67 us.
+
+Trim step with the lower gain
+-----------------------------
+The trim currents enter the same loads, so the step at the signal is the unit current divided by
+the pairs' gm, which the degeneration lowered by about a quarter. The trim_dac's reference now holds
+25 fingers instead of 20, so the unit is 0.16 uA and the step is 0.089 to 0.103 fC at tt and 0.109
+to 0.125 fC at slow (offset bench on 9d3d558, 4 samples each), where the unchanged unit would have
+given about 0.12 and 0.14 fC.
+
+Threshold common mode at the 1.425 V corners
+--------------------------------------------
+At 1.425 V the cascodes hold the drain nodes at 0.56 to 0.60 V, so with a 1.23 V common mode and a
+high code the threshold device with the higher gate runs in triode. The decision still holds while
+the two pairs see the same common mode, so it depends on how closely the DAC's replica tracks
+the shaper's. With the threshold lines 20 mV off the shaper's common mode, the decision error at
+code 255 stays within 0.67 mV at each corner's own common mode (0.97 V at slow, 1.09 V at cold and
+tt, 1.23 V at fast), but reaches 7.1 mV at slow and 4.1 mV at cold with a 1.23 V common mode
+(scratch DC deck on 9d3d558's circuits). The shaper's own level at those corners is 0.97 and 1.09 V,
+so this matters only if the replica drifts high. The DAC's tracking must be checked there.
+
+Offset budget with the gain of 2.3
+----------------------------------
+The budget above was measured with the thresh_amp's gain of 3.3. At 2.3 the discriminator's
+measured 1.54 mV becomes about 2.2 mV. The sources' share grows with the larger degeneration to
+about 0.45 mV and the output bleeds add about 0.2 mV (estimates from the kit's mismatch
+coefficients), so the total is about 2.7 mV rather than 2.2 mV. This was not measured block by block
+again. The offset bench's four samples at tt and slow on 9d3d558 stay within 0.066 fC untrimmed and
+0.050 fC after the search.

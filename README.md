@@ -11,7 +11,8 @@ The shaper's npn pairs carry several millivolts of offset each, so a slow servo 
 above 50 us) senses the shaper output through a low-pass and feeds a correction current into the
 shaper's second stage, which holds the shaper's DC output at the servo's own offset of a few tenths
 of a millivolt. The threshold is subtracted after the shaper, in an HV NMOS threshold amplifier with
-a gain of 3.3, so the servo never sees it and the discriminator's offset is divided down.
+a gain of 2.3 that holds its decision to the column's 255 mV threshold, so the servo never sees the
+threshold and the discriminator's offset is divided down.
 
 The design is built around one idea: the input transistor runs at the collector current that
 minimises the equivalent noise charge for CR-RC shaping, Ic,opt = (kT/q)(Ca + Cd) sqrt(beta) / Tp
