@@ -14,7 +14,7 @@ NOISE_CDETS := 2p,6p,13p,20p
 MODEL_BENCH := thump/model_bench.py thump/model_fit.py $(wildcard circuits/*.sp benches/*.inc benches/model_*.sp)
 MODEL_BENCH += benches/pulse.sp benches/noise.sp benches/servo_loop.sp
 
-.PHONY: all rtl model tables sim ramp crossings noise-bias power-blocks check kit corner layout extract scurve model-runs logic flow datasheet moscaps
+.PHONY: all rtl model tables sim ramp crossings noise-bias power-blocks check kit corner layout extract scurve model-runs logic flow datasheet moscaps supply-dvdd
 
 all: rtl model
 
@@ -63,6 +63,10 @@ noise-bias: kit rtl $(CORE_GDS)
 # each block's supply current and power, four corners
 power-blocks: kit rtl $(CORE_GDS)
 	signoff sim $(CONFIG) power_blocks --corner tt,slow,cold,fast -j 2 --out build/power_blocks
+
+# the supply-step bench with a 50 mV DVDD step too, four corners, both signs
+supply-dvdd: kit rtl $(CORE_GDS)
+	signoff sim $(CONFIG) supply_step --corner tt,slow,cold,fast --at record_dvdd=1 -j 2 --out build/supply_dvdd
 
 # each MOS capacitor's value at its node's level and over a 10 fC hit, four corners: the HV NMOS
 # capacitors of shaper and servo, and the csa's load-gate filter capacitor

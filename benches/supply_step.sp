@@ -1,13 +1,15 @@
 THUMP supply step: AVDD and DVDD stepped with no charge, against the pulse gain
 .param supply_start=1 ramp=1n settle_level=1 cdet=13p cal_ac=0 qinj_fc=0 tinj=200n vth=0.5 bias_code=26 trim_code=8 half=1
-.param step_mv=-10
+.param step_mv=-10 record_dvdd=0
 .include fixture.inc
 .include stimulus.inc
 .include static_pins.inc
 
-* AVDD steps by step_mv and DVDD by five times that, each in its own run
+* AVDD steps by step_mv; with record_dvdd = 1 (make supply-dvdd), DVDD then steps by five times that in
+* a run of its own, which has no row
 .csparam avdd_step={step_mv * 1m}
 .csparam dvdd_step={step_mv * 5m}
+.csparam record_dvdd={record_dvdd}
 
 * Every edge is 1 ns with a PWL corner every 0.1 ns, which forces fine steps there alone. Each step is
 * run twice from the operating point: to 1 us with 1 ns steps for the pulse (within 0.1 % of 0.1 ns
@@ -73,19 +75,21 @@ print supply_step_mv supply_step_fc supply_step_low_mv
 alter @v_avdd[pwl] = [ 0 $avdd_level 1 $avdd_level ]
 
 * DVDD step, recorded
-alter @v_dvdd[pwl] = [ $dvdd_pwl ]
-tran 0.1n 1u 0 1n
-let vd = v(shp) - v(shn)
-meas tran dvdd_baseline find vd at=199n
-meas tran dvdd_fast_high max vd from=199n to=1u
-set dvdd_baseline = $&dvdd_baseline
-set dvdd_fast_high = $&dvdd_fast_high
-tran 0.1n 20u 0 50n
-let vd = v(shp) - v(shn)
-meas tran dvdd_slow_high max vd from=1u to=20u
-let high = $dvdd_fast_high + (dvdd_slow_high - $dvdd_fast_high) * (dvdd_slow_high gt $dvdd_fast_high)
-let dvdd_step_mv = (high - $dvdd_baseline) * 1000
-let dvdd_step_fc = dvdd_step_mv / $gain_mv_fc
-print dvdd_step_mv dvdd_step_fc
+if record_dvdd > 0
+  alter @v_dvdd[pwl] = [ $dvdd_pwl ]
+  tran 0.1n 1u 0 1n
+  let vd = v(shp) - v(shn)
+  meas tran dvdd_baseline find vd at=199n
+  meas tran dvdd_fast_high max vd from=199n to=1u
+  set dvdd_baseline = $&dvdd_baseline
+  set dvdd_fast_high = $&dvdd_fast_high
+  tran 0.1n 20u 0 50n
+  let vd = v(shp) - v(shn)
+  meas tran dvdd_slow_high max vd from=1u to=20u
+  let high = $dvdd_fast_high + (dvdd_slow_high - $dvdd_fast_high) * (dvdd_slow_high gt $dvdd_fast_high)
+  let dvdd_step_mv = (high - $dvdd_baseline) * 1000
+  let dvdd_step_fc = dvdd_step_mv / $gain_mv_fc
+  print dvdd_step_mv dvdd_step_fc
+end
 .endc
 .end

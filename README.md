@@ -174,6 +174,7 @@ On a fresh machine with the tools below and `PDK_ROOT` pointing at the kits:
     make model-runs         # noisy calibrations, strip relaxation, hit rate and large-hit tail
     make logic    # the logic's bench and reset test; make flow places and routes it
     make power-blocks       # each block's DC supply current and power at the four corners
+    make supply-dvdd        # the supply-step bench with a 50 mV DVDD step as well, four corners
     make moscaps            # every MOS capacitor at its node's level and over a 10 fC hit, four corners
     make datasheet          # doc/datasheet.md and its plots from the last sign-off runs and sweeps
 
