@@ -26,11 +26,13 @@ xm_in_b integrator sense_n tail_in VSS sg13_hv_nmos w=40u l=40u ng=4 ad=4.6p as=
 xm_mirror_a mirror mirror AVDD AVDD sg13_hv_pmos w=20u l=40u ng=2 ad=2.3p as=4.6p pd=22u ps=44u
 xm_mirror_b integrator mirror AVDD AVDD sg13_hv_pmos w=20u l=40u ng=2 ad=2.3p as=4.6p pd=22u ps=44u
 
-* integrating capacitor, about 12 pF of gate oxide
-* MOS rather than cmim for area; the node sits near 1 V, so the device stays inverted over the usual range
+* integrating capacitor, about 15 pF of gate oxide
+* MOS rather than cmim for area; the node sits near 1 V, so the device stays inverted over the usual range.
+* Four units: with three, the time constant fell to 46 us at ss with bcs passives, 70 C.
 xc_int_1 VSS integrator VSS VSS sg13_hv_nmos w=32u l=30u ng=2 ad=3.7p as=7.4p pd=34u ps=68u
 xc_int_2 VSS integrator VSS VSS sg13_hv_nmos w=32u l=30u ng=2 ad=3.7p as=7.4p pd=34u ps=68u
 xc_int_3 VSS integrator VSS VSS sg13_hv_nmos w=32u l=30u ng=2 ad=3.7p as=7.4p pd=34u ps=68u
+xc_int_4 VSS integrator VSS VSS sg13_hv_nmos w=32u l=30u ng=2 ad=3.7p as=7.4p pd=34u ps=68u
 
 * reference level, 0.65 AVDD, filtered to 240 kHz
 xr_ref_top AVDD reference VSS rhigh w=1u l=98.2u b=3

@@ -216,12 +216,13 @@ these four cells hold 762.8 um2.
      - 2.1 pF
      - 512 gate
      - 240 kHz on the reference divider
-   * - integrator, xc_int_1 to xc_int_3
+   * - integrator, xc_int_1 to xc_int_4
      - servo
-     - HV NMOS 32/30 um, 2 fingers, to VSS, three
+     - HV NMOS 32/30 um, 2 fingers, to VSS, four
      - 3.9 pF each
      - 960 gate each
-     - unchanged; sets the servo's time constant
+     - sets the servo's time constant; the fourth unit came with the crossings run (see Corner
+       crossings)
 
 Cc could use fewer units with a proportionally longer Rpz, which keeps the zero, but the CR's time
 constant Cc (Rpz || (RL + Rb)) then falls, by estimate from 20.4 ns with five units to 16.9 ns with
@@ -275,7 +276,7 @@ lowest and highest level the node reaches after a 10 fC hit.
      - 1.96 at 0.93
      - 1.98 at 0.93
      - 2.21 at 1.02
-   * - servo integrator, each of three (pF), node (V)
+   * - servo integrator, each unit (pF), node (V)
      - 3.87 at 0.94
      - 3.57 at 0.84
      - 3.67 at 0.89
