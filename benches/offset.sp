@@ -119,7 +119,7 @@ alter v_thp dc = 1.0
 alter v_thn dc = 1.0
 alter @i_shift[pwl] = [ 0 0 20n 0 30n -0.2u 1u -0.2u ]
 alter @v_cal[pwl] = [ 0 0 200n 0 200.1n 1m 200.2n 2m 200.3n 3m 200.4n 4m 200.5n 5m 200.6n 6m 200.7n 7m 200.8n 8m 200.9n 9m 201n 10m ]
-tran 0.1n 300n 0 2n
+tran 0.1n 300n 0 0.5n
 let vd = v(shp) - v(shn)
 meas tran vd_rest find vd at=15n
 meas tran baseline find vd at=199n

@@ -538,7 +538,7 @@ The bench now makes one sweep a trip in 0.1 mV steps over a window around where 
 +-2 to 2.5 mV for code 15 and the final code, which the measured steps place to a fraction of a mV. A
 window that misses the edge falls back to the old +-400 mV coarse sweep. The MSB's decision is read from
 the untrimmed trip (HIT is high at zero threshold exactly when that trip lies above it), the gain and
-the output resistance come from one 300 ns transient with 2 ns steps and PWL corners on the CAL edge,
+the output resistance come from one 300 ns transient with 0.5 ns steps and PWL corners on the CAL edge,
 and the 1 fC ramp crosses +-15 nA around the expected current at the old slope, 0.7 us in all. On the
 same samples the figures agree with the old bench within 0.0017 fC and the search ends on the same
 code (signoff sim at tt, cold, slow and fast, 3 to 4 samples each, d1e3186 against 5cdecb3, both
