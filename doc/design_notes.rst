@@ -399,8 +399,16 @@ Corner crossings
 ----------------
 Each block's shortest bench was run once at the crossings between the locked corners, with
 ``make crossings`` (``signoff sim benches/crossings.toml pulse loop servo_loop startup timewalk
-offset --samples 0`` at the five corners below, extracted core, nominal circuit). Every figure met
-its row. The one failure, a solver stop, was mended and is kept as the row startup_fast_hot.
+offset --samples 0`` at the five corners below, extracted core, nominal circuit). The first run on
+ee4a03e finished every bench at every crossing but two, and missed one row. The servo's time
+constant fell to 46 us at ss with bcs passives and 70 C, below the 50 us row, against 53 us on
+86e88c3. The capacitors' move off MIM had lowered it at slow too (61 to 55 us, servo_loop), and no
+single cause was isolated. The integrator got a fourth unit, and servo_loop gives 60 us there (5060b78). The offset bench stopped
+with 'timestep too small' in a bias_ref npn 40 ns into its gain transient at the two 70 C crossings
+with 1.425 V, on 2 ns steps; on 0.5 ns steps it finishes there (851e26d). The table gives the
+figures of the first run, with servo_loop and offset from their runs after the mends. The crossing
+corners cannot be rows of the channel's configuration, since a corner there would run every row, so
+the ss and bcs case is kept here and in make crossings.
 
 .. list-table::
    :header-rows: 1
@@ -413,53 +421,56 @@ its row. The one failure, a solver stop, was mended and is kept as the row start
      - Servo tau (us), margin (deg)
      - Start-up (us)
      - Trim step (fC)
+     - Residual (fC)
    * - ff, bcs, 1.425 V, 70 C
-     - 56.9
-     - 19.5
-     - 12.8
-     - 77 / 88
-     - 55, 76
-     - stopped, then 0.70
-     - 0.088
-   * - ss, bcs passives, wcs npn, 1.425 V, 70 C
-     - 53.1
-     - 19.5
-     - 12.9
-     - 72 / 84
-     - 53, 75
-     - 0.96
-     - 0.098
-   * - ff, wcs passives, bcs npn, 1.575 V, -20 C
-     - 52.6
-     - 28.4
-     - 11.7
+     - 55.9
+     - 20.4
+     - 14.3
      - 77 / 89
-     - 71, 75
-     - 1.12
-     - 0.093
-   * - ss, wcs, AVDD 1.425 V, DVDD 1.32 V, -20 C
-     - 48.9
-     - 28.5
-     - 12.1
-     - 76 / 88
-     - 70, 75
-     - 1.66
-     - 0.104
-   * - ff, bcs, AVDD 1.575 V, DVDD 1.08 V, 70 C
-     - 58.6
-     - 19.4
-     - 12.4
-     - 77 / 88
-     - 54, 76
+     - 72, 78
+     - 0.48
+     - 0.099
+     - 0.030
+   * - ss, bcs passives, wcs npn, 1.425 V, 70 C
+     - 53.7
+     - 20.0
+     - 14.3
+     - 74 / 87
+     - 60, 77
      - 0.66
-     - 0.085
+     - 0.109
+     - 0.035
+   * - ff, wcs passives, bcs npn, 1.575 V, -20 C
+     - 53.5
+     - 28.2
+     - 12.1
+     - 76 / 89
+     - 93, 78
+     - 0.67
+     - 0.092
+     - 0.022
+   * - ss, wcs, AVDD 1.425 V, DVDD 1.32 V, -20 C
+     - 51.3
+     - 27.6
+     - 12.3
+     - 76 / 89
+     - 88, 78
+     - 1.09
+     - 0.100
+     - 0.025
+   * - ff, bcs, AVDD 1.575 V, DVDD 1.08 V, 70 C
+     - 57.3
+     - 20.5
+     - 13.8
+     - 77 / 89
+     - 71, 78
+     - 0.47
+     - 0.096
+     - 0.027
 
-At the fast process, hot and at the low supply, the start-up bench stopped at 1.34 us with
-'timestep too small' in a shaper stage 1 npn, as the shaper came up. A 1 ns step, or a looser
-reltol, or rshunt each carried it through; the bench now runs on 1 ns steps, and the row
-startup_fast_hot (fast process, 70 C, 1.425 V) keeps the case. The offset bench at the crossings ran
-the DC part only (the 1 fC transient was being rewritten at the time); its residual after the search
-was 0.023 to 0.030 fC.
+At split_high the start-up bench used to stop at 1.26 us (see Start-up at the crossings), and at the
+fast process, hot and at the low supply an earlier version stopped at 1.34 us; the row
+startup_fast_hot (fast process, 70 C, 1.425 V) keeps that case, and both now finish.
 
 Slow HIT edges stop the solver
 ------------------------------
