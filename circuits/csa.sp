@@ -28,11 +28,8 @@ xm_diode IBIAS IBIAS AVDD AVDD sg13_hv_pmos w=50u l=1u ng=5 ad=7.5p as=9p pd=54u
 xr_filter1 IBIAS filter_mid AVDD rhigh w=0.5u l=349u
 xr_filter2 filter_mid gate AVDD rhigh w=0.5u l=349u
 * 1500 um2 of gate in 1 um fingers, whose low series resistance keeps their noise off the gate
-xc_filter1 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
-xc_filter2 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
-xc_filter3 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
-xc_filter4 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
-xc_filter5 AVDD gate AVDD AVDD sg13_hv_pmos w=300u l=1u ng=30 ad=57p as=60p pd=311u ps=332u
+xc_filter1 AVDD gate AVDD AVDD sg13_hv_pmos w=750u l=1u ng=30 ad=142.5p as=150p pd=761u ps=812u $ 25 um fingers, two rows with well ties between: the
+xc_filter2 AVDD gate AVDD AVDD sg13_hv_pmos w=750u l=1u ng=30 ad=142.5p as=150p pd=761u ps=812u $ extraction holds a device a finger, and 150 of 10 um doubled the solver's time
 
 * filter bypass while SETTLE_N is low
 * NMOS, because the gate node sits only about 0.6 V above VSS; driven from AVDD by the local inverter

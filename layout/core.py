@@ -31,8 +31,8 @@ CSA = {
     "filter_r": 2 * 349,                   # rhigh, 0.5 um wide, drawn in filter_segments
     "filter_w": 0.5,
     "filter_segments": 20,
-    "filter_c": ("pmosHV", 300, 1, 30),    # one row of the MOS capacitor
-    "filter_c_rows": 5,
+    "filter_c": ("pmosHV", 750, 1, 30),    # one row of the MOS capacitor; the extraction holds a device a
+    "filter_c_rows": 2,                    # finger, so 25 um fingers keep the solver fast
     "supply_c": 4.8,                       # cmim, AVDD to IN
 }
 
@@ -344,7 +344,10 @@ def csa():
         for x in stripes:
             d.wire("Metal1", 0.16, (68 + x, y), (68 + x, tie[1]))
         d.wire("Metal1", 0.5, (avdd_x, tie[1]), tie)
-    d.wire("Metal1", 0.5, (avdd_x, -14.5), (avdd_x, -12 + (CSA["filter_c_rows"] - 1) * row_pitch - 1.5))
+    # a tie above the last row too, since 25 um fingers reach 20 um from the tie below them
+    top_tie = tap(d, "ntap1", 67.6, -12 + (CSA["filter_c_rows"] - 1) * row_pitch + height + 1.4, right - 67.2, 1)
+    d.wire("Metal1", 0.5, (avdd_x, top_tie[1]), top_tie)
+    d.wire("Metal1", 0.5, (avdd_x, -14.5), (avdd_x, top_tie[1]))
     d.box("NWell", avdd_x - 1.2, -15.2, gate_x + 1.6, ny + 3 + CSA["filter_r"] / segments + 1.6)
 
     # supply compensation beside the Cf array: top plate on IN, bottom plate on AVDD
