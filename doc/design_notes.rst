@@ -600,6 +600,32 @@ gmin, rshunt, noopiter and the direction of the sweep changed the iterations nea
 25 % either way from one setting to the next, with no setting better on every sweep. Coarse then fine
 sweeps with narrower brackets cost more than one fine sweep, for the reason above.
 
+A fourth attempt ran the trip points and the search in one transient from one operating point, paused
+and resumed between phases (stop, alter, resume), with VTHP ramped through each window at 4 mV/us and
+20 ns steps. On fast sample 1 (extracted, 72108f1's circuits) it gave the same figures as the DC bench
+within 0.002 fC (untrimmed -0.0746 against -0.0747 fC, residual -0.0274 against -0.0293 fC, the same
+code 7) with 17,000 Newton iterations against 40,000, and 79 s of CPU against 147 s. But 11 of 12
+runs over the four corners stopped on resuming with 'timestep too small' (in bias_ref, the shaper's
+stage 1 or the thresh_amp's drain nodes), also with every pause half a ns after the last PWL corner
+and the trim bits moved as 10 ns ramps while HIT was held high, so the bench stays on DC sweeps. The
+offset bench's cut stays at the 2.4 times fewer iterations above, short of the fourfold, and is
+listed in signoff/pending.
+
+Solver time of the drawn filter capacitor
+-----------------------------------------
+The csa's load-gate filter capacitor was drawn as five rows of 30 fingers of 10 um. The extraction
+holds one device a finger, so the channel carried 150 more PSP instances than its schematic suggests,
+and every channel bench ran about twice as long per Newton iteration: an operating point of the
+offset bench at fast took 16.2 s for 1,938 iterations (8.4 ms each), against 4.5 s for 1,218 with the
+circuits of d1e3186. The capacitor is now two rows of 30 fingers of 25 um, with well ties above and
+below each row so that no active lies more than 20 um from one (rule LU.a): the same gate area, the
+same channel resistance, 60 instances. The same operating point takes 9.1 s for 2,046 iterations
+(4.5 ms each) and one sample of the offset bench 147 s of CPU against 244 s (fast sample 1, one run
+at a time). The supply step at slow gives 0.238 fC falling against 0.242 fC before, and 0.134 and
+0.074 fC at tt as before (signoff sim, extracted, 72108f1). The iteration count of an operating point
+rose from about 1,200 to 2,000 with the shaper's change for the capacitor budget: with the shaper of
+d1e3186 in today's channel it takes 886 (scratch runs, fast sample 1); this was not pursued.
+
 Start-up at the crossings
 -------------------------
 At split_high (ff, bcs, 1.575 V, 70 C) the start-up bench stopped with 'timestep too small' in a
