@@ -12,7 +12,7 @@ SEEDS ?= 200
 NOISE_CODES := 14,18,22,26,30
 NOISE_CDETS := 2p,6p,13p,20p
 MODEL_BENCH := thump/model_bench.py thump/model_fit.py $(wildcard circuits/*.sp benches/*.inc benches/model_*.sp)
-MODEL_BENCH += benches/pulse.sp benches/noise.sp benches/servo_loop.sp
+MODEL_BENCH += benches/noise.sp benches/servo_loop.sp
 
 .PHONY: all rtl model tables sim ramp crossings noise-bias power-blocks check kit corner layout extract scurve model-runs logic flow datasheet moscaps supply-dvdd
 

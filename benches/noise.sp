@@ -18,8 +18,9 @@ wrdata onoise.txt onoise_spectrum
 setplot noise2
 print all > noise_totals.txt
 
+* gain; the measures end at 400 ns, and the steps up to there do not depend on the stop time
 save v(shp) v(shn) i(v_cal)
-tran 0.1n 600n
+tran 0.1n 400n
 let vd = v(shp) - v(shn)
 meas tran baseline find vd at=199n
 meas tran peak max vd from=200n to=350n

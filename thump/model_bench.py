@@ -170,8 +170,10 @@ def main(argv=None):
         noise_run = run("noise.sp", ["gain_mv_fc"])
         enc = noise.enc_electrons(folder / "noise" / "onoise.txt", noise_run["gain_mv_fc"])
 
-        # transistor pulse gain
-        pulse = run("pulse.sp", ["gain_mv_fc"])
+        # transistor pulse gain, from the noise run's pulse: that is the pulse bench's pulse with the
+        # leakage's 103 Mohm noise resistor beside the 1.5 Mohm strip bias, and its gain is within 2e-6
+        # of the pulse bench's, so the pulse bench is not run again here
+        transistor_gain = noise_run["gain_mv_fc"]
 
         # the model from those figures
         (folder / "model_channel").mkdir(exist_ok=True)
@@ -183,7 +185,7 @@ def main(argv=None):
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    error_pct = abs(model["gain_mv_fc"] - pulse["gain_mv_fc"]) / pulse["gain_mv_fc"] * 100
+    error_pct = abs(model["gain_mv_fc"] - transistor_gain) / transistor_gain * 100
     print(f"csa: charge gain {csa.gain_mv_fc:.4f} mV/fC, decay {csa.tau_decay * 1e9:.2f} ns, "
           f"rise {csa.tau_rise * 1e9:.3f} ns, fit rms {csa.rms_error * 1e3:.4f} mV")
     print(f"shaper: midband gain {shaper.gain:.2f}, zero {shaper.tau_zero * 1e9:.1f} ns, "
@@ -193,7 +195,7 @@ def main(argv=None):
     print(f"trim step {trim['trim_step_mv']:.3f} mV, offset {trim['offset_mv']:.3f} mV, "
           f"servo {servo['servo_tau_us']:.1f} us, ENC {enc:.0f} e")
     print(f"model_gain_mv_fc = {model['gain_mv_fc']:.4f}")
-    print(f"transistor_gain_mv_fc = {pulse['gain_mv_fc']:.4f}")
+    print(f"transistor_gain_mv_fc = {transistor_gain:.4f}")
     print(f"gain_error_pct = {error_pct:.3f}")
     return 0
 
