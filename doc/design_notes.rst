@@ -600,6 +600,68 @@ gmin, rshunt, noopiter and the direction of the sweep changed the iterations nea
 25 % either way from one setting to the next, with no setting better on every sweep. Coarse then fine
 sweeps with narrower brackets cost more than one fine sweep, for the reason above.
 
+Model bench time
+----------------
+The model bench took 744 s of CPU at cold and 892 s at fast on 72108f1, and the trim scan took 474 s
+and 667 s of it. That scan made two DC sweeps a code, a coarse one over +-100 mV and a fine one in
+0.1 mV steps around the trip, 32 analyses in all. As in the offset bench, every DC analysis starts
+from its own operating point, and dynamic gmin stepping ran three times in each sweep (at the start
+and twice at the discriminator's edge), 3,000 to 6,000 Newton iterations against about ten for any
+other point. The bench also ran the pulse deck for the transistors' gain, although the noise deck
+just before it makes the same transient at the same 0.1 ns steps.
+
+Now only code 0 gets a coarse sweep. Every code then gets one fine sweep over a 4 mV window that
+starts 2.5 mV below the trip expected on the line through code 0 and the code before it (code 1 is
+looked for 1.5 to 10 mV below code 0), so the scan makes 17 analyses. Where a window misses the edge,
+the coarse and fine sweeps follow as before, but the steps are uniform to 0.2 mV and no window missed
+at any corner. The windows start on the coarse sweep's 0.1 mV grid from 0.9 V. The old fine sweeps
+lay on that grid too, because a coarse crossing falls halfway between two coarse points, so each trip
+is read between the same two points as before. The transistors' gain now comes from the noise run.
+Its pulse differs from the pulse deck's only by the leakage's 103 Mohm noise resistor beside the
+1.5 Mohm strip bias, and its gain is within 2e-6 of the pulse deck's at every corner. The noise
+deck's transient now stops at 400 ns, where its measures end, and the steps up to there do not
+depend on the stop time.
+
+The model card, the trim table at every code and the ENC are the same to every digit written at all
+four corners, and the transistors' gain moves by 2e-6 (gain_error_pct 3.757 to 3.758 % at fast,
+unchanged elsewhere). The figures come from signoff sim model on 72108f1 and on c2cf4e5, extracted
+core. At tt and slow the old bench was run only for its trim, noise and pulse decks, since the other
+decks did not change. Each deck printed its Newton iterations and time with rusage, in a scratch
+copy. The iterations do not depend on the machine's load, but the times do, and the runs after the
+change met a busier machine (a load of 4 to 7 against 2 to 5).
+
+.. list-table:: Model bench, Newton iterations and CPU seconds of all its decks
+   :header-rows: 1
+
+   * - Corner
+     - Iterations, 72108f1 / c2cf4e5
+     - CPU (s), 72108f1 / c2cf4e5
+     - Trim scan iterations, 72108f1 / c2cf4e5
+   * - tt
+     - 133,334 / 100,613
+     - 421 / 285
+     - 60,850 / 32,129
+   * - slow
+     - 133,906 / 92,456
+     - 420 / 256
+     - 47,251 / 24,230
+   * - cold
+     - 218,702 / 138,808
+     - 744 / 482
+     - 127,804 / 67,516
+   * - fast
+     - 299,302 / 181,242
+     - 892 / 526
+     - 212,877 / 113,089
+
+Over the four corners the bench makes 1.53 times fewer iterations and takes 1.60 times less CPU,
+short of the twofold aimed at. The csa, shaper and model runs, 55,000 iterations a corner, are
+unchanged, since their steps set the fitted figures. KLU in the trim deck alone gave the same trip
+points at cold and fast with a fifth to a third less time an iteration (signoff sim model, trim deck
+alone, c2cf4e5 with .options klu). It warned of a singular matrix in nearly every sweep at fast,
+though, and it failed some operating points in the offset bench, where ngspice then voids the run.
+So the default solver stays.
+
 Start-up at the crossings
 -------------------------
 At split_high (ff, bcs, 1.575 V, 70 C) the start-up bench stopped with 'timestep too small' in a
