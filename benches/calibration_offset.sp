@@ -37,6 +37,10 @@ r_cal cal_drive cal 50
 .control
 save v(shp) v(shn) v(hit) v(done) v(vthp) v(vthn) i(v_cal) v(trim3) v(trim2) v(trim1) v(trim0) v(half)
 
+* With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1 for every device. The bridges
+* and d_cosim integrate nothing, so xtrtol keeps 7.
+set xtrtol=7
+
 * gain
 stop when time > 0.45u
 tran 0.5n 12.7u 0 0.5n
