@@ -12,7 +12,9 @@ THUMP whole channel: calibration by the logic through d_cosim, then test charges
 .option reltol=1e-3
 
 * clock, 40 MHz, reset and the settle switches through standard cells
-v_clk clk_in 0 pulse(0 {dvdd} 12.5n 1n 1n 11.5n 25n)
+* The clock starts 3.5 periods before reset release, in the same phase as a clock from 0. The logic
+* is held in reset until then, and every clock edge costs about 16 time steps.
+v_clk clk_in 0 pulse(0 {dvdd} 412.5n 1n 1n 11.5n 25n)
 v_rst rst_in 0 pwl(0 0 0.5u 0 0.501u {dvdd})
 x_clk clk clk_in dvdd 0 sg13g2_buf_1
 x_rst rst_n rst_in dvdd 0 sg13g2_buf_1
@@ -38,6 +40,9 @@ r_cal cal_drive cal 50
 
 .control
 save v(shp) v(shn) v(hit) v(done) v(dvdd) v(vthp) v(vthn) i(v_cal) v(trim3) v(trim2) v(trim1) v(trim0) v(half)
+* With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1 for every device. The bridges
+* and d_cosim integrate nothing, so xtrtol keeps 7, which halves the solver's iterations.
+set xtrtol=7
 tran 2n 8.5u 0 2n
 meas tran t_done when v(done)=0.6 rise=1
 let cal_time_us = (t_done - 0.5u) * 1e6
