@@ -10,11 +10,13 @@ THUMP start-up: supply ramp with reset held, until the shaper baseline has settl
 * state (uic); an operating point at zero supply stalls the npn models at cold. The final values are
 * the operating point with the supplies up and the settle switches still held, found after the
 * transient, so the transient only needs to cover the start-up itself.
-* Maximum step 0.2 ns. At the fast process and 70 C the csa output shoots up to about 1.5 V while the
+* Maximum step 0.5 ns. At the fast process and 70 C the csa output shoots up to about 1.5 V while the
 * input transistor turns on, near 1.3 us, and 1 ns steps stopped there with 'timestep too small'.
+* 0.5 ns finishes at every locked corner and at split_high and fast_hot_low, with start-up times
+* within 0.1 ns of those on 0.2 ns steps.
 .control
 save v(shp) v(shn) v(x_channel.csa_out)
-tran 0.2n 4u 0 0.2n uic
+tran 0.5n 4u 0 0.5n uic
 let vd = v(shp) - v(shn)
 let csa_out = v(x_channel.csa_out)
 let vd_end = vd[length(vd) - 1]
