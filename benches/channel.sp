@@ -41,9 +41,19 @@ r_cal cal_drive cal 50
 .control
 save v(shp) v(shn) v(hit) v(done) v(dvdd) v(vthp) v(vthn) i(v_cal) v(trim3) v(trim2) v(trim1) v(trim0) v(half)
 * With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1 for every device. The bridges
-* and d_cosim integrate nothing, so xtrtol keeps 7, which halves the solver's iterations.
+* and d_cosim integrate nothing, so xtrtol keeps 7, which halves the solver's iterations. The
+* threshold ramp runs at 1, since the trip is read where HIT switches, and at 7 it read up to 0.06 mV
+* (5 %) high at slow. The run pauses at each change, and xtrtol is read again on resume.
 set xtrtol=7
+stop when time > 5u
 tran 2n 8.5u 0 2n
+delete all
+unset xtrtol
+stop when time > 6.1u
+resume
+delete all
+set xtrtol=7
+resume
 meas tran t_done when v(done)=0.6 rise=1
 let cal_time_us = (t_done - 0.5u) * 1e6
 meas tran code3 find v(trim3) at=4.9u
