@@ -812,3 +812,39 @@ about 0.45 mV and the output bleeds add about 0.2 mV (estimates from the kit's m
 coefficients), so the total is about 2.7 mV rather than 2.2 mV. This was not measured block by block
 again. The offset bench's four samples at tt and slow on 9d3d558 stay within 0.066 fC untrimmed and
 0.050 fC after the search.
+
+Channel and start-up bench time
+-------------------------------
+On 72108f1 the channel bench took 348 s at tt and the start-up bench about 170 s a run (signoff sim
+on one core, extracted core), and in neither did the time steps follow what the circuit was doing.
+
+In the channel bench the 40 MHz clock sets the time steps. Each clock edge brings two breakpoints,
+and after each one ngspice cuts the step to a tenth of the previous one and then doubles it back
+towards 2 ns, so every clock period costs about 32 time points, whatever the channel is doing.
+ngspice also lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device,
+and here those are only the bridges and d_cosim, which integrate nothing. At tt the run took 19,232
+accepted and 5,147 rejected points and 104,426 iterations. The deck now keeps trtol at 7 (``set
+xtrtol=7``) and starts the clock 3.5 periods before reset release, in the same phase as before. At
+tt that alone gave 10,811 and 705 points and 43,511 iterations (164 s), and the gain stayed within
+0.2 %, but the zero-charge residual did not. That one is read where HIT switches during a 1 us ramp,
+and 1 ns of that ramp is 0.001 fC, so on the longer steps it read 0.0214 fC at slow against
+0.0203 fC before and 0.0205 fC on 0.5 ns steps. The threshold ramp therefore runs at trtol 1 again.
+The run pauses at 5 us and at 6.1 us, and ngspice reads xtrtol again when it resumes. At slow that
+gives 49,522 iterations against 98,163, and at fast 53,813 against 119,097. The calibration still
+takes 166 clocks (4.139 us), the trim code (7) and HALF (1) are unchanged, the test charges give no
+hit error at any locked corner, and the gain and the residual stay within 0.2 % of the old run at
+every locked corner.
+
+Stopping the clock after done would save another third, since the logic holds its outputs from then
+on, but we kept it running. With the clock stopped after the threshold ramp the run stopped at slow
+with 'timestep too small' in a bias_ref npn at 6.109 us, just after the threshold step, and with it
+stopped before the ramp the trip at tt read 0.09 mV higher on the coarser steps there. A 5 ns
+maximum step moved the gain by 0.9 %.
+
+The start-up bench ran 4 us on 0.2 ns steps, and every step was at that maximum (20,100 points and
+48,844 iterations at fast). The maximum step belongs to the tran line and is not an option, so one
+transient can't take fine steps around the csa's turn-on and coarse ones elsewhere. On 0.5 ns steps
+the bench finishes at tt, slow, cold and fast, for both rows, and at split_high and fast_hot_low
+(corners of ``make crossings``, start-up bench alone). At fast that is 8,119 points and 21,598
+iterations, about 80 s a run, and every start-up time stays within 0.1 ns of the 0.2 ns run. The
+other three crossings (ss_bcs, ff_wcs and split_low) were not run on 0.5 ns steps.
