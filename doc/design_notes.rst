@@ -231,7 +231,7 @@ noise: RL 17.3 kohm and Rb 45.2 kohm. By the same estimate, stage 1's collectors
 higher, so the falling output of a 10 fC hit at slow would take stage 2's collector 0.43 V below its
 base (0.32 V today), and the servo's correction current would meet 66 % more resistance, which raises
 the loop's crossover and puts its time constant below the 50 us row unless the servo changes too.
-We kept five units; this was not simulated.
+The design keeps five units; this was not simulated.
 
 The HV NMOS capacitors' values come from ``make moscaps`` (the moscap_nmos bench, which holds a copy
 of each device at its node's level in the channel and reads C from the AC gate current at 1 MHz;
@@ -725,7 +725,7 @@ At 70 C the load has only 0.38 V across it and sits near the edge of saturation,
 conductance is 39 uS against 8 uS at tt, so the step reaches OUT through the load's drain
 resistance as well.
 
-We fixed it in three steps. The filter capacitor is an HV PMOS in the AVDD n-well, and the filter
+The fix has three steps. The filter capacitor is an HV PMOS in the AVDD n-well, and the filter
 resistor lies in the same well, so that their bodies and plates no longer load the gate towards
 VSS. The resistor is 0.5 um wide, which doubles it to 2 Mohm on the same body capacitance and lowers
 the filter's noise. And a 35 fF cmim from AVDD to IN puts the opposite charge on the input, which
@@ -924,7 +924,7 @@ hit error at any locked corner, and the gain and the residual stay within 0.2 % 
 every locked corner.
 
 Stopping the clock after done would save another third, since the logic holds its outputs from then
-on, but we kept it running. With the clock stopped after the threshold ramp the run stopped at slow
+on, but the clock keeps running. With the clock stopped after the threshold ramp the run stopped at slow
 with 'timestep too small' in a bias_ref npn at 6.109 us, just after the threshold step, and with it
 stopped before the ramp the trip at tt read 0.09 mV higher on the coarser steps there. A 5 ns
 maximum step moved the gain by 0.9 %.
@@ -936,3 +936,19 @@ the bench finishes at tt, slow, cold and fast, for both rows, and at split_high 
 (corners of ``make crossings``, start-up bench alone). At fast that is 8,119 points and 21,598
 iterations, about 80 s a run, and every start-up time stays within 0.1 ns of the 0.2 ns run. The
 other three crossings (ss_bcs, ff_wcs and split_low) were not run on 0.5 ns steps.
+
+The calibration-offset bench runs the same logic through d_cosim and had trtol 1 too. With xtrtol 7
+it gives, at cold with the threshold held at +0.35 fC, an offset error of 0.025244 fC against
+0.025245 fC, the same code 4.5 and a calibration time of 4.1391 against 4.1389 us, in 414 s of CPU
+against 563 s (signoff sim, extracted, on 9428063 and on its change; two runs side by side with other
+work on the machine). Its threshold ramp keeps trtol 7; the other two runs of its rows (cold at
+-0.35 fC, slow at +0.15 fC) were first run with it in the final CI run.
+
+Shaper fit at fast
+------------------
+With the shaper of the capacitor budget, the model's fit of the shaper's pulse at fast puts both
+stage poles at 5.39 ns, with 0.66 mV rms error and an overflow warning from the fit, and the model's
+gain is 3.76 % from the transistors' against 0.71 % on c15e711 (model_agreement, at most 5 %; CI run
+on d9efebe and signoff sim model on 72108f1). The other corners stay within 0.41 %. The fit's
+starting point and its two-pole form at equal poles were not looked into; the margin at fast is
+listed with the open points of the closing runs.
