@@ -950,5 +950,5 @@ With the shaper of the capacitor budget, the model's fit of the shaper's pulse a
 stage poles at 5.39 ns, with 0.66 mV rms error and an overflow warning from the fit, and the model's
 gain is 3.76 % from the transistors' against 0.71 % on c15e711 (model_agreement, at most 5 %; CI run
 on d9efebe and signoff sim model on 72108f1). The other corners stay within 0.41 %. The fit's
-starting point and its two-pole form at equal poles were not looked into; the margin at fast is
-listed with the open points of the closing runs.
+starting point and its two-pole form at equal poles were not looked into, so the margin at fast is
+not restored yet.
