@@ -952,3 +952,80 @@ gain is 3.76 % from the transistors' against 0.71 % on c15e711 (model_agreement,
 on d9efebe and signoff sim model on 72108f1). The other corners stay within 0.41 %. The fit's
 starting point and its two-pole form at equal poles were not looked into, so the margin at fast is
 not restored yet.
+
+CI time
+-------
+The whole CI run is at most 120 core-minutes, with 60 as the aim. Each bench's time below is the sum
+over its runs of the time from writing a run's deck to the end of its log, in the clean-clone CI runs
+of d9efebe and of caedd3a (``HOME=$(mktemp -d) CI=true bash .ci/run``, eight runs at a time on this
+machine's 8 cores). Since every run is one ngspice thread, that time is the run's CPU time under the
+load of seven other runs, which is larger than a run alone: the fast sample 1 of the offset bench took
+147 s alone and about 130 s on average a sample in the CI run of caedd3a.
+
+.. list-table:: CPU of each bench in a whole CI run (core-minutes)
+   :header-rows: 1
+
+   * - Bench (runs)
+     - d9efebe
+     - caedd3a
+   * - offset (64)
+     - 171.9
+     - 138.7
+   * - model (20 to 28 decks)
+     - 75.7
+     - 31.7
+   * - calibration_offset (3)
+     - 39.3
+     - 19.4
+   * - channel (4)
+     - 51.3
+     - 17.2
+   * - release (32)
+     - 19.6
+     - 13.0
+   * - timewalk (4)
+     - 12.6
+     - 10.6
+   * - startup (5)
+     - 21.9
+     - 8.7
+   * - supply_step (8)
+     - 9.2
+     - 5.9
+   * - pulse (4)
+     - 7.1
+     - 5.4
+   * - noise (4)
+     - 8.2
+     - 4.6
+   * - fault shaper_bias_units (4)
+     - 4.1
+     - 3.4
+   * - thresh_amp_decision (4)
+     - 2.8
+     - 2.3
+   * - power (1)
+     - 3.3
+     - 2.0
+   * - loop (8)
+     - 2.1
+     - 1.9
+   * - servo_loop (4)
+     - 0.9
+     - 0.9
+   * - fault servo_cap_width (4)
+     - 0.8
+     - 0.6
+   * - sum
+     - 430.6
+     - 266.5
+
+The whole run of caedd3a took 38 min of wall time and 273 core-minutes of user time (GNU time on
+.ci/run), against 61 min and 414 core-minutes for d9efebe; the rest beyond the benches is the core
+configuration (DRC, LVS, extraction, core_gain), the logic bench, the OpenROAD flow and pytest. The
+cuts since d9efebe: the csa's filter capacitor drawn with fewer, wider fingers (every channel bench),
+xtrtol 7 in the channel and calibration-offset benches (see Channel and start-up bench time), the
+start-up bench on 0.5 ns steps, and the model bench's trim scan and shared pulse (Model bench time).
+The sum is still more than twice the limit, mostly the offset bench, and stands in signoff/pending
+with these attempts. At the same rate a machine with 2 cores would need about 2 h 20 min, beyond
+CI's 120 minutes.

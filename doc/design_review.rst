@@ -233,7 +233,7 @@ The plan's next step (a cmim budget a channel, every block drawn into a tile, a 
 threshold DAC and a strip array, a polarity mode and a CI budget) was reviewed before it was built,
 with hand analysis and single-device and device-pair runs; C6 was found by a run on the channel. C2,
 C3, C4 and C6 have their runs with the capacitor budget and the thresh_amp's readiness; C1 and C5 are
-runs of the column, which is not built yet, and stand in ``signoff/pending`` until then.
+runs of the column, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +256,8 @@ runs of the column, which is not built yet, and stand in ``signoff/pending`` unt
      - offset bench and pulse bench with mismatch samples, combined at 1 fC; the model's 128-channel
        run with noise in the calibration
      - the trim_dac's reference went from 20 to 25 fingers with the thresh_amp's gain of 2.3, so the
-       step stays near 0.1 fC (TRIMSTEP_PLACEHOLDER); the uniformity runs belong to the column and
-       are not run yet
+       step stays near 0.1 fC: 0.090 to 0.114 fC at tt and 0.099 to 0.130 fC at slow over 16 samples
+       (offset bench, CI run on caedd3a); the uniformity runs belong to the column and are not run yet
    * - C2
      - A hit that steers the signal pair fully leaves a drain node with only the threshold device's
        current, below the drain bleed, so the cascode cuts off, the node jumps by about 0.5 V and
@@ -269,8 +269,8 @@ runs of the column, which is not built yet, and stand in ``signoff/pending`` unt
      - row thresh_amp_bleed: the thresh_amp alone, thresholds 0 to 255 mV, a signal of either sign
        past full steering; the column bench's lines during a 20 fC hit (with the column)
      - smallest drain-node current 3.18 uA against a bleed of 1.14 uA at cold, 3.19 against 1.05 uA
-       at slow, margins 2.04 to 2.67 uA over the four corners (CIRUN_PLACEHOLDER); the line
-       movement is a run of the column, not made yet
+       at slow, margins 2.04 to 2.67 uA over the four corners (thresh_amp_decision bench, CI run on caedd3a);
+       the line movement is a run of the column, not made yet
    * - C3
      - With the DAC's common mode fixed at 1.0 V, code 255 leaves the threshold device's sink 0.13 V
        at cold, and at slow the shaper's own 0.945 V does the same to the signal pair; the lost tail
@@ -284,14 +284,16 @@ runs of the column, which is not built yet, and stand in ``signoff/pending`` unt
        DAC's linearity rows (with the column)
      - decision error 0.43 mV at cold and 0.63 mV at slow (0.33 and 0.25 mV at tt and fast), within
        1 mV; the sinks keep at least 0.153 V (cold), losing at most 0.58 % of their current; gain
-       at least 2.13, and 1.48 at code 255 (CIRUN_PLACEHOLDER)
+       at least 2.13, and 1.48 at code 255 (CI run on caedd3a)
    * - C4
      - 120 core-minutes is an hour on a 2-core machine, twice the specification's 30-minute aim, and
        the benches other than the offset bench already took 57.
      - misses the CI aim on a small machine
      - 120 core-minutes as the limit and 60 as the aim; the offset bench cut at least fourfold
      - every bench's CPU time from the final CI run, in the design notes (CI time)
-     - CPU_PLACEHOLDER
+     - 266.5 core-minutes of benches in the CI run on caedd3a, 430.6 on d9efebe; the offset bench
+       138.7 of them, cut about 2.4 times in iterations, short of fourfold; both stand in
+       signoff/pending (design notes, CI time)
    * - C5
      - Each neighbour's series noise reaches the strip through its 5.05 pF of interstrip
        capacitance, raising the series terms by 12 %: about 800 e at tt and 1040 e at slow on the
@@ -311,4 +313,6 @@ runs of the column, which is not built yet, and stand in ``signoff/pending`` unt
        is an HV PMOS to AVDD and its resistor lies in the AVDD well, so the load's gate follows
        AVDD, and 35 fF of cmim from AVDD to IN cancels the rest of the coupling
      - row supply_step, every corner, steps of +10 and -10 mV
-     - SUPPLY_PLACEHOLDER
+     - worst 0.238 fC (slow, falling step); 0.135 and 0.074 fC at tt, 0.138 and 0.238 fC at slow,
+       0.143 and 0.077 fC at cold, 0.144 and 0.064 fC at fast for rising and falling steps
+       (CI run on caedd3a)
