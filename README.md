@@ -33,8 +33,7 @@ bias, 13 pF of strip, 1 pF at the input and 24 ns, this is 424 uA, and the defau
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit a5a60fd (run again on 45b76e8, after a
-bench clean-up, with the same figures to the digits shown), which runs `make check`:
+Every figure below is from `.ci/run` on a clean clone of commit caedd3a, which runs `make check`:
 `signoff run signoff/core.toml` and `signoff run signoff/thump.toml` at the four locked corners. The
 csa and the shaper are simulated from their extracted layouts (Magic, C only); the other blocks
 (servo, thresh_amp, discriminator, trim_dac, bias_dac, bias_ref) and the fixture's standard cells from
@@ -44,56 +43,72 @@ OpenSTA.
 
 | Figure | tt | slow | cold | fast |
 |---|---|---|---|---|
-| gain (mV/fC), 40 to 65 | 54.6 | 48.8 | 48.9 | 57.0 |
-| peaking time (ns), 18 to 32 | 23.9 | 28.0 | 28.5 | 19.8 |
-| stage 1 tail Vds (mV) | 184 | 383 | 202 | 92 |
-| ENC at 13 pF (e rms), at most 1500 (stretch 1000) | 752 | 969 | 708 | 623 |
-| servo's share of the ENC (e rms) | 56 | 62 | 53 | 52 |
-| timewalk 1.25 to 10 fC at 1 fC (ns), at most 18 | 12.1 | 12.6 | 12.1 | 12.0 |
-| csa phase margin, 1 pF (deg), at least 45 | 77 | 74 | 76 | 79 |
-| csa phase margin, 13 pF (deg), at least 45 | 88 | 87 | 88 | 89 |
-| servo phase margin (deg), at least 45 | 75 | 75 | 75 | 76 |
-| servo time constant (us), at least 50 | 61 | 64 | 70 | 60 |
-| start-up to half a step (us), at most 2 | 1.08 | 1.39 | 1.67 | 0.82 |
+| gain (mV/fC), 40 to 65 | 55.3 | 51.9 | 51.3 | 54.7 |
+| peaking time (ns), 18 to 32 | 24.0 | 27.0 | 27.6 | 20.8 |
+| stage 1 tail Vds (mV) | 185 | 387 | 203 | 92 |
+| ENC at 13 pF (e rms), at most 1500 (stretch 1000) | 750 | 958 | 705 | 616 |
+| servo's share of the ENC (e rms) | 55 | 61 | 52 | 52 |
+| timewalk 1.25 to 10 fC at 1 fC (ns), at most 18 | 12.7 | 12.9 | 12.3 | 13.2 |
+| csa phase margin, 1 pF (deg), at least 45 | 76 | 74 | 76 | 78 |
+| csa phase margin, 13 pF (deg), at least 45 | 89 | 88 | 89 | 90 |
+| servo phase margin (deg), at least 45 | 78 | 76 | 78 | 79 |
+| servo time constant (us), at least 50 | 80 | 72 | 88 | 78 |
+| start-up to half a step (us), at most 2 | 1.00 | 1.21 | 1.45 | 0.80 |
 | calibration time (us), at most 5 | 4.14 | 4.14 | 4.14 | 4.14 |
 | hit errors, 0 | 0 | 0 | 0 | 0 |
-| offset after one calibration, nominal (fC), at most 0.1 | 0.014 | 0.017 | 0.014 | 0.012 |
-| offset before trim, sigma of 16 samples (fC) | 0.035 | 0.041 | 0.038 | 0.032 |
-| offset before trim, worst of 16 (fC), stretch 0.2 | 0.099 | 0.113 | 0.103 | 0.092 |
-| offset after the search rule, worst of 16 (fC), at most 0.1 | 0.048 | 0.057 | 0.055 | 0.045 |
-| error at a 1 fC threshold, worst of 16 (fC) | 0.049 | 0.059 | 0.054 | 0.049 |
-| trim step, range of 16 (fC) | 0.091 to 0.111 | 0.103 to 0.125 | 0.101 to 0.123 | 0.086 to 0.105 |
-| shaper output 1 ms after SETTLE_N, against its final value, worst of 16 (mV), at most 0.52 | | 0.0001 | 0.0001 | |
+| offset after one calibration, nominal (fC), at most 0.1 | 0.015 | 0.020 | 0.014 | 0.012 |
+| offset before trim, sigma of 16 samples (fC) | 0.038 | 0.047 | 0.037 | 0.034 |
+| offset before trim, worst of 16 (fC), stretch 0.2 | 0.080 | 0.091 | 0.078 | 0.075 |
+| offset after the search rule, worst of 16 (fC), at most 0.1 | 0.052 | 0.060 | 0.059 | 0.051 |
+| error at a 1 fC threshold, worst of 16 (fC) | 0.055 | 0.058 | 0.060 | 0.056 |
+| trim step, range of 16 (fC) | 0.090 to 0.114 | 0.099 to 0.130 | 0.092 to 0.121 | 0.085 to 0.109 |
+| shaper output 1 ms after SETTLE_N, against its final value, worst of 16 (mV), at most 0.52 | | 0.0002 | 0.0001 | |
+| 10 mV AVDD step, rising / falling, no charge (fC), at most 0.38 | 0.135 / 0.074 | 0.138 / 0.238 | 0.143 / 0.077 | 0.144 / 0.064 |
+| thresh_amp decision error, thresholds 0 to 255 mV (mV), at most 1 | 0.33 | 0.63 | 0.43 | 0.25 |
+| thresh_amp smallest drain-node current less the bleed (uA), at least 0 | 2.34 | 2.14 | 2.04 | 2.67 |
+| model gain against the transistors (%), at most 5 | 0.35 | 0.21 | 0.41 | 3.76 |
 | power, analog + logic (mW), at most 1.5 | 1.08 (1.01 analog, 0.07 logic) | | | |
 
 Rows of the project's own, same run:
 
 | Row | Result |
 |---|---|
-| calibration_offset_cold, threshold held at +0.35 fC | ends 0.009 fC from it, code 4.5 |
-| calibration_offset_cold, threshold held at -0.35 fC | ends 0.046 fC from it, code 11.5 |
-| calibration_offset_slow, threshold held at +0.15 fC | ends 0.016 fC from it, code 6.5 |
-| startup_fast_hot (fast, 70 C, AVDD and DVDD 1.425 V) | 0.70 us |
-| core_gain, csa and shaper alone, extracted (`signoff/core.toml`) | 58.2, 51.9, 51.6, 60.8 mV/fC at tt, slow, cold, fast |
+| calibration_offset_cold, threshold held at +0.35 fC | ends 0.025 fC from it, code 4.5 |
+| calibration_offset_cold, threshold held at -0.35 fC | ends 0.025 fC from it, code 11.5 |
+| calibration_offset_slow, threshold held at +0.15 fC | ends 0.010 fC from it, code 6.5 |
+| startup_fast_hot (fast, 70 C, AVDD and DVDD 1.425 V) | 0.69 us |
+| core_gain, csa and shaper alone, extracted (`signoff/core.toml`) | 58.9, 54.8, 54.4, 58.4 mV/fC at tt, slow, cold, fast |
+
+The thresh_amp's decision and bleed rows, on the thresh_amp alone with the threshold lines at the
+shaper output's own common mode, and the supply step are in the table above; the supply step and
+the two thresh_amp rows are rows of the project's own configuration.
 
 The drawn core passes the kit's KLayout DRC with no errors and matches its schematic in LVS (Magic
-and netgen, `signoff run signoff/core.toml`, SIGNOFF PASS core); the csa covers 14174 um2 and the
-shaper 40445 um2.
+and netgen, `signoff run signoff/core.toml`, SIGNOFF PASS core); the csa covers 13329 um2 and the
+shaper 36696 um2. The channel holds 1186 um2 of cap_cmim, counted as w x l over the eight leaf cells'
+netlists on caedd3a (csa 423, shaper 667, bias_ref 67, discriminator 30; at most 1300): Cf, Ccal, the csa's 35 fF supply
+compensation, the pole-zero capacitors and two small ones in bias_ref and the discriminator. The
+other capacitors are HV MOS devices in inversion (design notes, Capacitor area).
 
-The noise is dominated by the input transistor (621 e of 752 e at tt, 847 e of 969 e at slow, its
+The noise is dominated by the input transistor (623 e of 750 e at tt, 838 e of 958 e at slow, its
 collector and base shot noise with rbb together), then the two halves of Rf (178 e each at tt); the
-servo adds 52 to 62 e in quadrature, under 0.7 % of the noise power (noise bench, post.log of the
-same run). At slow the stretch ENC row holds by 3 %, short of the 10 % margin aimed at: the input
+servo adds 52 to 61 e in quadrature, under 0.6 % of the noise power (noise bench, post.log of the
+same run). At slow the stretch ENC row holds by 4 %, short of the 10 % margin aimed at: the input
 transistor's shot noise at 70 C is most of it at the default BIAS code 26. `make noise-bias` on
-c15e711 (extracted core, codes 14 to 30 in steps of 4) finds the lowest ENC at slow at code 18, 941 e
-against 969 e at 26; at the other corners code 26 is within 2 % of the best code run.
+c15e711 (extracted core, codes 14 to 30 in steps of 4, before the capacitor budget) found the lowest
+ENC at slow at code 18, 941 e against 969 e at 26; at the other corners code 26 was within 2 % of
+the best code run. It was not run again on caedd3a.
 
 The whole channel calibrates and detects at every corner, and every transistor row of the
-specification is met, the stretch rows for ENC and for the untrimmed offset too. The results of the
-model, the logic's bench and reset test and the OpenROAD flow are given below. What is still open
-stands in `signoff/pending`, which `.ci/run` prints. The datasheet, doc/datasheet.md, gives every
-row at every corner with its netlist, the main curves, power by block and the model runs, from the
-sign-off runs on c15e711.
+specification is met, the stretch rows for ENC and for the untrimmed offset too. The model's gain
+is within 0.41 % of the transistors' except at fast, where the shaper's fit is poorer (design notes,
+Shaper fit at fast). The results of the model, the logic's bench and reset test and the OpenROAD
+flow are given below. What is still open stands in `signoff/pending`, which `.ci/run` prints: the
+s-curve width of the model, the offset bench's CPU and CI's core-minutes (266.5 of benches in this
+run against the 120 allowed; design notes, CI time). The datasheet, doc/datasheet.md, comes from
+the sign-off runs on c15e711, before the capacitor budget, the thresh_amp's change for the threshold
+DAC and the supply rejection, and was not generated again for this run; its figures are those of
+that commit.
 
 ## Model, logic and flow
 
@@ -101,9 +116,9 @@ The channel model (model/thump.va, OpenVAF) takes its parameters from block runs
 bench makes at each corner: the csa alone loaded by the shaper (charge gain, decay, rise), the shaper
 alone driven at its input (midband gain, pole-zero, two fast poles, the copy's high-pass, the output
 limit), the trim step and offset from DC trip points at every code, the servo's time constant and the
-ENC. Its predicted pulse gain is within 0.23, 0.39, 0.61 and 0.71 % of the transistor pulse bench at
-tt, slow, cold and fast (`.ci/run` on a clean clone of 951c5d0, SIGNOFF PASS thump with 24 of 24
-rows and 3 of 3 faults).
+ENC. Its predicted pulse gain is within 0.35, 0.21, 0.41 and 3.76 % of the transistors' at tt, slow,
+cold and fast (`.ci/run` on a clean clone of caedd3a, SIGNOFF PASS thump with 27 of 27 rows and 3 of
+3 faults); on 951c5d0, before the capacitor budget, it was within 0.71 % at every corner.
 
 Model runs (`make scurve SEEDS=200` and `make model-runs` on 66d5c0f, and again on c15e711 with the
 same figures to the digits shown, cards from the model bench at tt and slow):
@@ -124,10 +139,10 @@ leaves five times that.
 The logic passes its own self-checking bench (24 cases, 144 checks, 0 failures) and the reset test in
 Icarus on the RTL and the synthesised netlist (0 unknown outputs). The stock OpenROAD flow routes it
 with 0 violations, setup slack 18.28 ns at the slow Liberty corner and hold slack 0.104 ns at the fast
-one, with a 5 % derate (the same run).
+one, with a 5 % derate (the CI run on caedd3a).
 
 A calibration from a supply ramp with the shortest timing this README permits (`make ramp
-CORNER=cold`, run by hand on the same commit, 7.5 min) ends at code 7.5 with 0.023 fC left and the
+CORNER=cold`, run by hand on 951c5d0, before the capacitor budget, 7.5 min; not run again since) ends at code 7.5 with 0.023 fC left and the
 calibration done in 4.14 us.
 
 ## Ports
