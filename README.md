@@ -95,9 +95,9 @@ collector and base shot noise with rbb together), then the two halves of Rf (178
 servo adds 52 to 61 e in quadrature, under 0.6 % of the noise power (noise bench, post.log of the
 same run). At slow the stretch ENC row holds by 4 %, short of the 10 % margin aimed at: the input
 transistor's shot noise at 70 C is most of it at the default BIAS code 26. `make noise-bias` on
-c15e711 (extracted core, codes 14 to 30 in steps of 4, before the capacitor budget) found the lowest
-ENC at slow at code 18, 941 e against 969 e at 26; at the other corners code 26 was within 2 % of
-the best code run. It was not run again on caedd3a.
+caedd3a (extracted core, codes 14 to 30 in steps of 4, run by `make datasheet` in the CI run's clone)
+finds the lowest ENC at slow at code 18, 937 e against 958 e at 26; at the other corners code 26 is
+within 2 % of the best code run.
 
 The whole channel calibrates and detects at every corner, and every transistor row of the
 specification is met, the stretch rows for ENC and for the untrimmed offset too. The model's gain
@@ -105,10 +105,9 @@ is within 0.41 % of the transistors' except at fast, where the shaper's fit is p
 Shaper fit at fast). The results of the model, the logic's bench and reset test and the OpenROAD
 flow are given below. What is still open stands in `signoff/pending`, which `.ci/run` prints: the
 s-curve width of the model, the offset bench's CPU and CI's core-minutes (266.5 of benches in this
-run against the 120 allowed; design notes, CI time). The datasheet, doc/datasheet.md, comes from
-the sign-off runs on c15e711, before the capacitor budget, the thresh_amp's change for the threshold
-DAC and the supply rejection, and was not generated again for this run; its figures are those of
-that commit.
+run against the 120 allowed; design notes, CI time). The datasheet, doc/datasheet.md, is generated
+by `make datasheet` from the sign-off runs of that CI run, `make noise-bias`, `make power-blocks` and
+the model runs, in the CI run's clone; it names the commit it was made at.
 
 ## Model, logic and flow
 
@@ -120,17 +119,17 @@ ENC. Its predicted pulse gain is within 0.35, 0.21, 0.41 and 3.76 % of the trans
 cold and fast (`.ci/run` on a clean clone of caedd3a, SIGNOFF PASS thump with 27 of 27 rows and 3 of
 3 faults); on 951c5d0, before the capacitor budget, it was within 0.71 % at every corner.
 
-Model runs (`make scurve SEEDS=200` and `make model-runs` on 66d5c0f, and again on c15e711 with the
-same figures to the digits shown, cards from the model bench at tt and slow):
+Model runs (`make scurve SEEDS=200` and `make model-runs`, run by `make datasheet` in the clone of
+the CI run on caedd3a, cards from the model bench at tt and slow):
 
 | Run | Result |
 |---|---|
-| s-curves at 0.5, 1 and 2 fC, 200 seeds a point, noise sized to 752 e | 50 % points 0.579, 1.043, 2.002 fC; widths 0.76, 0.85, 0.88 of the ENC (outside the 10 % the comparison allows, listed in pending) |
-| 156 calibrations with noise, tt (752 e) | residual sigma 0.037 fC, worst 0.086 fC, none above 0.1 fC |
-| 156 calibrations with noise, slow (969 e) | residual sigma 0.046 fC, worst 0.126 fC, 2 above 0.1 fC (1.3 %) |
-| reset released 20, 50, 100, 200 us and 1 ms after power-up with the strip | threshold moves by -0.42, -0.24, -0.087, -0.002 and +0.004 fC once the strip has settled |
-| baseline against the rate of 4 fC hits | -0.032 fC at 400 kHz, -0.10 fC at 700 kHz, -0.18 fC at 1 MHz |
-| tail after a 40 fC and a 100 fC hit | 0.015 and 0.057 fC after 10 us, 0.010 and 0.035 fC after 50 us |
+| s-curves at 0.5, 1 and 2 fC, 200 seeds a point, noise sized to 750 e | 50 % points 0.579, 1.043, 2.001 fC; widths 0.77, 0.86, 0.89 of the ENC (outside the 10 % the comparison allows, listed in pending) |
+| 156 calibrations with noise, tt (750 e) | residual sigma 0.039 fC, worst 0.089 fC, none above 0.1 fC |
+| 156 calibrations with noise, slow (958 e) | residual sigma 0.046 fC, worst 0.127 fC, 2 above 0.1 fC (1.3 %) |
+| reset released 20, 50, 100, 200 us and 1 ms after power-up with the strip | threshold moves by -0.40, -0.26, -0.12, -0.016 and +0.001 fC once the strip has settled |
+| baseline against the rate of 4 fC hits | -0.035 fC at 400 kHz, -0.10 fC at 700 kHz, -0.18 fC at 1 MHz |
+| tail after a 40 fC and a 100 fC hit | 0.011 and 0.043 fC after 10 us, 0.009 and 0.032 fC after 50 us |
 
 The model has no SETTLE_N, so its time zero is both power-up and the settle release. The strip run
 shows that 200 us after power-up is enough in the model; the 1 ms that RST_N waits after SETTLE_N
@@ -168,7 +167,7 @@ Hold SETTLE_N and RST_N low while the supplies come up, and keep SETTLE_N low fo
 after both supplies are within their range. Then release SETTLE_N, and release RST_N at least 1 ms
 later. In that millisecond the csa output steps by Ib Rf and the low-passed copy of it follows
 (1.3 us), the load-gate filter resettles (16 us), the offset servo removes the channel's offset with
-its time constant of 60 to 70 us, and the strip's coupling capacitor relaxes through its bias
+its time constant of 72 to 88 us, and the strip's coupling capacitor relaxes through its bias
 resistor (3 x 300 us after power-up). After reset the logic waits 16 clocks, then decides one trim
 bit every 37 clocks from the MSB with the input quiet and the threshold at zero (a bit stays set
 while HIT is high in more than 16 of 32 clocks), flips HALF high and raises DONE 166 clocks after
