@@ -7,9 +7,10 @@ THUMP HV NMOS capacitors: each one's value at its node's level and over a 10 fC 
 * Probe copies of the capacitors, sizes as in circuits/shaper.sp and circuits/servo.sp. Each gate is
 * held at a level taken from the channel (its operating point, or the lowest or highest value its node
 * reaches after a 10 fC hit) and C is read from the AC gate current at 1 MHz. The servo's integrator
-* has three equal devices; the figure is one of them.
+* has three equal devices; the figure is one of them. The low-passed copy's two rows are one figure.
 v_lowpass lowpass 0 dc 0.9 ac 1
-x_lowpass 0 lowpass 0 0 sg13_hv_nmos w=160u l=16u ng=4 ad=30.4p as=42.4p pd=161.52u ps=242.12u
+x_lowpass1 0 lowpass 0 0 sg13_hv_nmos w=80u l=16u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.12u
+x_lowpass2 0 lowpass 0 0 sg13_hv_nmos w=80u l=16u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.12u
 v_load load 0 dc 1 ac 1
 x_load 0 load 0 0 sg13_hv_nmos w=17u l=10u ng=2 ad=3.23p as=5.78p pd=17.76u ps=35.36u
 v_sense sense 0 dc 1 ac 1

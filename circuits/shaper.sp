@@ -17,7 +17,9 @@ xm_ref IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ad=6p as=7.2p pd=46u ps=
 xr_lowpass1 IN lowpass_mid VSS rhigh w=1u l=42.4u
 xr_lowpass2 lowpass_mid base_copy VSS rhigh w=1u l=42.4u
 * HV NMOS capacitor to VSS; the node sits at 0.84 to 1.04 V over the corners, in strong inversion
-xc_lowpass VSS base_copy VSS VSS sg13_hv_nmos w=160u l=16u ng=4 ad=30.4p as=42.4p pd=161.52u ps=242.12u
+* two rows of 20 um fingers with substrate ties between, so that no active lies more than 20 um from one (LU.b)
+xc_lowpass1 VSS base_copy VSS VSS sg13_hv_nmos w=80u l=16u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.12u
+xc_lowpass2 VSS base_copy VSS VSS sg13_hv_nmos w=80u l=16u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.12u
 
 * settle switch, on while SETTLE_N is low
 * own n-well on IN keeps the gate drive near 0.9 V; W = 10 um lets the 10 pF copy follow the csa within

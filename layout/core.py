@@ -44,7 +44,8 @@ SHAPER = {
     "stage1": "DABBAABBAD",                # npn13G2 units, a and b, common centroid with dummies
     "stage2": "DABBAD",
     "lowpass_r": 42.4,                     # rhigh, 2 segments
-    "lowpass_c": ("nmosHV", 160, 16, 4),   # MOS capacitor, 10 pF
+    "lowpass_c": ("nmosHV", 80, 16, 4),    # one row of the MOS capacitor, 10 pF in all; 20 um fingers between
+    "lowpass_c_rows": 2,                   # substrate ties keep its active within 20 um of one (rule LU.b)
     "load1_r": 92.5,                       # rppd
     "pz_r": 74.1,                          # rhigh, 2 segments a side
     "pz_c": 8.165,                         # 5 units a side
@@ -442,10 +443,22 @@ def shaper():
     copy = (inputs[1][1][0], 70)
     d.wire("Metal1", 0.26, inputs[1][1], copy)
     d.via("Metal1", "Metal3", *copy)
-    lowpass_c = Mos(d, *SHAPER["lowpass_c"], axis + 6, 20)
-    lowpass_c.tied(18.9)
-    tap(d, "ptap1", lowpass_c.left, 17.7, lowpass_c.right - lowpass_c.left, 1)
-    d.wire("Metal1", 0.5, lowpass_c.gate, (lowpass_c.gate[0], 66), (copy[0], 66))
+    # the capacitor's rows, each on a substrate tie that takes its sources and drains, and one more tie above the
+    # last row; the outer stripes join each tie to the one above, and the gates go up to the copy in Metal2
+    kind, width, length, fingers = SHAPER["lowpass_c"]
+    row_pitch = width / fingers + 3.7                      # 0.72 um from a row's gate strap to the next tie
+    rows = [Mos(d, kind, width, length, fingers, axis + 6, 20 + row * row_pitch)
+            for row in range(SHAPER["lowpass_c_rows"])]
+    for one in rows:
+        one.tied(one.y - 1.1)
+        tap(d, "ptap1", one.left, one.y - 2.3, one.right - one.left, 1)
+        d.via("Metal1", "Metal2", *one.gate, 1, 2)
+    last = rows[-1]
+    tap(d, "ptap1", last.left, last.top + 1.22, last.right - last.left, 1)
+    for one, above in zip(rows, [row.y - 1.1 for row in rows[1:]] + [last.top + 1.72]):
+        for x in (one.stripes[0], one.stripes[-1]):
+            d.wire("Metal1", 0.16, (x, one.y + one.height), (x, above))
+    d.wire("Metal2", 0.5, rows[0].gate, (rows[0].gate[0], copy[1]), copy)
 
     # settle switch in its own n-well on IN
     ys = 90
