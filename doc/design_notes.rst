@@ -166,6 +166,21 @@ drain finger of the shaper's mirror reference, and side lines that stopped short
 A via stack with a single cut leaves the middle metals below their minimum area (M3.d), so stacks
 are 2 x 2, and every placement is snapped to the 5 nm grid.
 
+Substrate ties
+--------------
+Every part of an NMOS's N+ active must lie within 20 um of a substrate tie (SG13G2 layout rules,
+Latch-up section, rule LU.b). The kit's KLayout deck, as signoff runs it, flags only an active shape
+that no tie reaches at all, so a long finger passes it with its far end out of reach. The shaper's
+low-passed copy capacitor, one row of four 40 um fingers on a tie below it, had its upper half up to
+41 um from that tie. It is now two rows of four 20 um fingers (xc_lowpass1 and xc_lowpass2, 80/16 um
+each, the same 2,560 um2 of gate) with a tie below, between and above the rows, so no part of it is
+more than 11 um from one; the outer source stripes join each tie to the next. The other NMOS
+devices of both cells have fingers of 10 um or less beside a tie. On 5049ee0 a scratch KLayout script
+(not in the project) subtracted the substrate ties grown by 20 um from the NMOS active of both cells
+and left nothing; the kit's whole deck (run_drc.py without --precheck_drc, by hand) reports only the
+density rules M1.j to M5.j, TM1.c, TM2.c, AFil.g and GFil.g, which apply to a filled chip, not to a
+lone cell; ``signoff run signoff/core.toml --only drc,lvs`` passes, with the shaper's area unchanged.
+
 Capacitor area
 --------------
 A column of 128 channels must keep to the MIM area that the layout rules recommend for a chip
@@ -198,12 +213,13 @@ these four cells hold 762.8 um2.
      - 0.71 pF each
      - 170 gate each
      - with the node's 0.3 pF, the output RC near 22 ns, which centres Tp at 24 ns
-   * - low-passed copy, xc_lowpass
+   * - low-passed copy, xc_lowpass1 and xc_lowpass2
      - shaper
-     - HV NMOS 160/16 um, 4 fingers, to VSS
-     - 10.2 pF
-     - 2,560 gate
-     - 1.3 us with 130 kohm, far below the shaper's band
+     - HV NMOS 80/16 um, 4 fingers, to VSS, two
+     - 10.2 pF together
+     - 2,560 gate together
+     - 1.3 us with 130 kohm, far below the shaper's band; two rows of 20 um fingers between
+       substrate ties (see Substrate ties)
    * - sense low-pass, xc_sense_p and xc_sense_n
      - servo
      - HV NMOS 32/16 um, 2 fingers, to VSS
@@ -236,7 +252,9 @@ The design keeps five units; this was not simulated.
 The HV NMOS capacitors' values come from ``make moscaps`` (the moscap_nmos bench, which holds a copy
 of each device at its node's level in the channel and reads C from the AC gate current at 1 MHz;
 extracted core). The node levels are those of the pulse bench's operating point, and the range is the
-lowest and highest level the node reaches after a 10 fC hit.
+lowest and highest level the node reaches after a 10 fC hit. The table is from runs on 00b39c0, with the
+low-passed copy in one row of 40 um fingers; in its two rows (5049ee0, ``signoff sim`` moscap_nmos at tt
+only) the copy is 10.19 pF at 0.88 V, within 0.1 % of the table, and the other corners were not run again.
 
 .. list-table::
    :header-rows: 1

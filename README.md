@@ -85,7 +85,8 @@ the two thresh_amp rows are rows of the project's own configuration.
 
 The drawn core passes the kit's KLayout DRC with no errors and matches its schematic in LVS (Magic
 and netgen, `signoff run signoff/core.toml`, SIGNOFF PASS core); the csa covers 13329 um2 and the
-shaper 36696 um2. The channel holds 1186 um2 of cap_cmim, counted as w x l over the eight leaf cells'
+shaper 36696 um2. Every part of their NMOS active lies within 20 um of a substrate tie (rule LU.b),
+which the kit's deck checks only per active shape (design notes, Substrate ties). The channel holds 1186 um2 of cap_cmim, counted as w x l over the eight leaf cells'
 netlists on caedd3a (csa 423, shaper 667, bias_ref 67, discriminator 30; at most 1300): Cf, Ccal, the csa's 35 fF supply
 compensation, the pole-zero capacitors and two small ones in bias_ref and the discriminator. The
 other capacitors are HV MOS devices in inversion (design notes, Capacitor area).
