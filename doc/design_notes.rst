@@ -967,9 +967,12 @@ Shaper fit at fast
 With the shaper of the capacitor budget, the model's fit of the shaper's pulse at fast puts both
 stage poles at 5.39 ns, with 0.66 mV rms error and an overflow warning from the fit, and the model's
 gain is 3.76 % from the transistors' against 0.71 % on c15e711 (model_agreement, at most 5 %; CI run
-on d9efebe and signoff sim model on 72108f1). The other corners stay within 0.41 %. The fit's
-starting point and its two-pole form at equal poles were not looked into, so the margin at fast is
-not restored yet.
+on d9efebe and signoff sim model on 72108f1). The other corners stay within 0.41 %. In the CI run
+on a clean clone of 191d00c, whose extracted shaper differs only in the low-passed copy's capacitor
+(see Substrate ties), the same fit at fast finds stage poles at 14.36 and 1.26 ns with 0.014 mV rms
+error, still with the overflow warning, and the model's gain is 0.555 % from the transistors'. The
+fit's starting point and its two-pole form at equal poles were not looked into, so which of the two
+the fit lands on at fast can change with a small change of the extracted shaper.
 
 CI time
 -------
@@ -986,57 +989,75 @@ load of seven other runs, which is larger than a run alone: the fast sample 1 of
    * - Bench (runs)
      - d9efebe
      - caedd3a
+     - 191d00c
    * - offset (64)
      - 171.9
      - 138.7
+     - 67.0
    * - model (20 to 28 decks)
      - 75.7
      - 31.7
+     - 15.5
    * - calibration_offset (3)
      - 39.3
      - 19.4
+     - 9.3
    * - channel (4)
      - 51.3
      - 17.2
+     - 9.0
    * - release (32)
      - 19.6
      - 13.0
+     - 6.9
    * - timewalk (4)
      - 12.6
      - 10.6
+     - 5.1
    * - startup (5)
      - 21.9
      - 8.7
+     - 4.4
    * - supply_step (8)
      - 9.2
      - 5.9
+     - 2.7
    * - pulse (4)
      - 7.1
      - 5.4
+     - 3.1
    * - noise (4)
      - 8.2
      - 4.6
+     - 2.5
    * - fault shaper_bias_units (4)
      - 4.1
      - 3.4
+     - 1.9
    * - thresh_amp_decision (4)
      - 2.8
      - 2.3
+     - 1.4
    * - power (1)
      - 3.3
      - 2.0
+     - 1.1
    * - loop (8)
      - 2.1
      - 1.9
+     - 0.9
    * - servo_loop (4)
      - 0.9
      - 0.9
+     - 0.4
    * - fault servo_cap_width (4)
      - 0.8
      - 0.6
+     - 0.4
    * - sum
      - 430.6
      - 266.5
+     - 131.4
 
 The whole run of caedd3a took 38 min of wall time and 273 core-minutes of user time (GNU time on
 .ci/run), against 61 min and 414 core-minutes for d9efebe; the rest beyond the benches is the core
@@ -1047,3 +1068,10 @@ start-up bench on 0.5 ns steps, and the model bench's trim scan and shared pulse
 The sum is still more than twice the limit, mostly the offset bench, and stands in signoff/pending
 with these attempts. At the same rate a machine with 2 cores would need about 2 h 20 min, beyond
 CI's 120 minutes.
+
+The clean-clone run of 191d00c, whose benches are caedd3a's and whose shaper differs only in the
+low-passed copy's capacitor, took 19 min of wall time and 135 core-minutes of user time, and its
+benches 131.4 core-minutes. Every bench took 0.44 to 0.67 of its time on caedd3a, the offset bench
+0.48; since the benches are the same and the shares are alike, the machine of that run was the
+faster one, but which machines they were was not recorded and the iterations were not compared. The sum is still above the 120 allowed. At this rate a machine with 2
+cores would need about 70 min.

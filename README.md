@@ -41,6 +41,19 @@ their schematics. The offset and release rows use 16 fixed-seed mismatch samples
 other figure is the nominal circuit. Power is at tt, the logic part from the synthesised netlist with
 OpenSTA.
 
+`.ci/run` on a clean clone of 191d00c, whose shaper draws the low-passed copy's capacitor in two
+rows between substrate ties (design notes, Substrate ties), gives SIGNOFF PASS core and SIGNOFF PASS
+thump (27 of 27 rows, 3 of 3 faults) and every nominal figure of the tables below that it makes (the
+thresh_amp's decision error at slow and cold only) to the digits shown, but for the model's gain at
+fast, 0.555 % from the transistors' (design notes, Shaper fit at fast). Its extracted shaper holds
+eight instances of that capacitor where caedd3a's held four, and each instance takes its own
+mismatch draws, so its 16 samples a corner are other draws than caedd3a's. On them, at tt, slow,
+cold and fast: offset before trim, sigma of 16 (population), 0.034 / 0.038 / 0.035 / 0.033 fC and
+worst 0.070 / 0.080 / 0.075 / 0.065 fC; offset after the search rule, worst 0.052 / 0.053 / 0.053 /
+0.048 fC; error at a 1 fC threshold, worst 0.052 / 0.059 / 0.053 / 0.050 fC; trim step 0.086 to
+0.106, 0.101 to 0.123, 0.085 to 0.112 and 0.077 to 0.102 fC; the release row 0.0001 mV at slow and
+0.0008 mV at cold.
+
 | Figure | tt | slow | cold | fast |
 |---|---|---|---|---|
 | gain (mV/fC), 40 to 65 | 55.3 | 51.9 | 51.3 | 54.7 |
@@ -102,11 +115,11 @@ within 2 % of the best code run.
 
 The whole channel calibrates and detects at every corner, and every transistor row of the
 specification is met, the stretch rows for ENC and for the untrimmed offset too. The model's gain
-is within 0.41 % of the transistors' except at fast, where the shaper's fit is poorer (design notes,
-Shaper fit at fast). The results of the model, the logic's bench and reset test and the OpenROAD
+is within 0.41 % of the transistors' except at fast, where the shaper's fit can land on two equal
+stage poles: 3.76 % on caedd3a, 0.555 % on 191d00c (design notes, Shaper fit at fast). The results of the model, the logic's bench and reset test and the OpenROAD
 flow are given below. What is still open stands in `signoff/pending`, which `.ci/run` prints: the
 s-curve width of the model, the offset bench's CPU and CI's core-minutes (266.5 of benches in this
-run against the 120 allowed; design notes, CI time). The datasheet, doc/datasheet.md, is generated
+run and 131.4 in the run of 191d00c, against the 120 allowed; design notes, CI time). The datasheet, doc/datasheet.md, is generated
 by `make datasheet` from the sign-off runs of that CI run, `make noise-bias`, `make power-blocks` and
 the model runs, in the CI run's clone; it names the commit it was made at.
 
@@ -118,7 +131,7 @@ alone driven at its input (midband gain, pole-zero, two fast poles, the copy's h
 limit), the trim step and offset from DC trip points at every code, the servo's time constant and the
 ENC. Its predicted pulse gain is within 0.35, 0.21, 0.41 and 3.76 % of the transistors' at tt, slow,
 cold and fast (`.ci/run` on a clean clone of caedd3a, SIGNOFF PASS thump with 27 of 27 rows and 3 of
-3 faults); on 951c5d0, before the capacitor budget, it was within 0.71 % at every corner.
+3 faults), and within 0.35, 0.21, 0.41 and 0.555 % in the same run of 191d00c; on 951c5d0, before the capacitor budget, it was within 0.71 % at every corner.
 
 Model runs (`make scurve SEEDS=200` and `make model-runs`, run by `make datasheet` in the clone of
 the CI run on caedd3a, cards from the model bench at tt and slow):
