@@ -444,7 +444,9 @@ def shaper():
     d.wire("Metal1", 0.26, inputs[1][1], copy)
     d.via("Metal1", "Metal3", *copy)
     # the capacitor's rows, each on a substrate tie that takes its sources and drains, and one more tie above the
-    # last row; the outer stripes join each tie to the one above, and the gates go up to the copy in Metal2
+    # last row; the outer stripes go up to the next row's source bus (the tie's own Metal1 does not reach it, and
+    # LVS wants the ties joined in metal) or to the middle of the tie above the last row, and the gates go up to
+    # the copy in Metal2
     kind, width, length, fingers = SHAPER["lowpass_c"]
     row_pitch = width / fingers + 3.7                      # 0.72 um from a row's gate strap to the next tie
     rows = [Mos(d, kind, width, length, fingers, axis + 6, 20 + row * row_pitch)
